@@ -1,0 +1,40 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+SIGNOFF ?= signoff
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+RTL := rtl/sequencer.sv
+COSIM := build/rtl/sequencer_cosim.vvp
+
+.PHONY: all netlists rtl test clean
+
+all: netlists rtl
+	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, so give it a private HOME
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+rtl: $(COSIM)
+
+$(COSIM): $(RTL) benches/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
+
+clean:
+	rm -rf build
+
+CONFIGS := signoff/hvgm.toml
+
+# unit tests, every sign-off configuration, then what is still open
+test: netlists rtl
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,0 +1,51 @@
+wake: reset, then enable from zero at 5 kHz, both targets 3 and negative
+.include $ROOT/benches/hvgm_bench.spice
+.include $ROOT/benches/supplies_from_zero.spice
+.param dwell_cycles=16 release_cycles=0
+.param t_enable=500u t_stop=35m
+.csparam t_enable={t_enable} t_stop={t_stop}
+
+vclock clock_source 0 pulse(0 {vddl} 100u 20n 20n 100u 200u)
+vreset reset_source 0 pwl(0 0 {t_enable} 0 {t_enable+20n} {vddl})
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+20n} {vddl})
+vta1 target_a1_source 0 {vddl}
+vta0 target_a0_source 0 {vddl}
+vtb1 target_b1_source 0 {vddl}
+vtb0 target_b0_source 0 {vddl}
+vna negative_a_source 0 {vddl}
+vnb negative_b_source 0 {vddl}
+
+.tran 1u {t_stop} 0 20u
+.control
+save v(run) v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(xhvgm.tap_p3) v(xhvgm.tap_n2)
+run
+
+* the sequencer must have raised run, or the co-simulation did not load
+meas tran run_rise when v(run)=0.9 rise=1
+let run_ms = run_rise * 1e3
+echo "run_ms = $&run_ms"
+let diff_a = v(pair_a_pos) - v(pair_a_neg)
+let diff_b = v(pair_b_pos) - v(pair_b_neg)
+let t_last = t_stop - 1m
+meas tran final_a avg diff_a from=$&t_last to=$&t_stop
+meas tran final_b avg diff_b from=$&t_last to=$&t_stop
+let t_before = t_last - 1m
+meas tran before_a avg diff_a from=$&t_before to=$&t_last
+let final = final_a
+if final_b < final
+  let final = final_b
+end
+let level = 0.9 * final
+meas tran cross_a when diff_a=$&level rise=1
+meas tran cross_b when diff_b=$&level rise=1
+let cross = cross_a
+if cross_b > cross
+  let cross = cross_b
+end
+let t90_ms = (cross - t_enable) * 1e3
+let slope_mv_per_ms = final_a - before_a
+echo "final_diff_v = $&final"
+echo "final_slope_mv_per_ms = $&slope_mv_per_ms"
+echo "t90_ms = $&t90_ms"
+.endc
+.end

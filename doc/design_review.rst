@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the
+kit's model cards, and again later from the plan and the specification alone.
+Each row is a failing case that the review showed, with its fix and the bench,
+row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
+from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A junction blocking diode in a well is the emitter of a parasitic bipolar
+       transistor. tap_n2 must then supply beta + 1 times each electrode's charge,
+       so wake takes over 60 ms. The kit's two-terminal diode models hide the
+       collector current, so simulation would pass.
+     - high
+     - Blocking elements are diode-connected MOS. No junction carries forward
+       current in a signal path.
+     - stress (forward body junctions), wake, actuate
+   * - 2
+     - The original's NMOS limiter switch between the diode chain and the electrode
+       needs a gate near 10.8 V with the electrode held at 10.1 V, above tap_p3.
+     - high
+     - One PMOS limiter cell per tap ahead of the diode chain, gated between
+       tap_(k-1) and tap_k, with C_Pk from its node to tap_(k-1).
+     - stress, latch, actuate
+   * - 3
+     - One-hot selection leaves the lower chain nodes floating low after a release
+       or at wake, so D1 sees 5.7 V and D2 7.3 V in reverse.
+     - high
+     - Thermometer select, so every active chain node sits at its own tap.
+     - stress (wake, release and reselect)
+   * - 4
+     - A one-cycle dwell puts 5.4 V to 8.4 V across a limiter capacitor.
+     - high
+     - Dwell of at least 16 cycles in the sequencer, one tap a step, every ramp
+       from tap_p1 after a reset or release.
+     - stress (ramp at the shortest dwell), sequencer bench
+   * - 5
+     - The HV-MUXN bound (VDD - VTH)/R_N holds only in DC. A 5 ns gate edge drags
+       about 20 fF at the source of S1 through the electrode, about 11 uA peak at
+       ff_hot.
+     - high
+     - Current-starved last stage on both gate drives, R_N and R_0 about 1.3 MOhm,
+       pad current measured with the real shifters.
+     - negpeak, peak_negative_current_mismatch
+   * - 6
+     - Enable low with a pair held stops the pump while the electrodes hold, so the
+       last blocking elements see 7 V within 50 ms.
+     - high
+     - The sequencer releases both pairs with the clock running before it lowers
+       run. Stopped pump phases park complementary.
+     - stress (enable low and high), sequencer bench
+   * - 7
+     - A dead time on the pump phases puts both plates of a stage at one level, so
+       the cross-coupled stage runs backward and loses about 1.2 V at tap_p3.
+     - medium
+     - Complementary pump phases with no dead time. Non-overlap only on the
+       limiter and release switches.
+     - latch, held_typical
+   * - 8
+     - Both electrodes of the holding pair drift toward ground, so the pair moves
+       twice the single-electrode budget.
+     - medium
+     - The pair's charge over the ramp is held to 2 pC (40 pA per electrode at
+       ff_hot). The ramping pair's negative side switches before its first
+       positive step.
+     - actuate (disturbance)
+   * - 9
+     - One run per bench and no planted faults in the CPU budget put CI over its
+       time.
+     - high
+     - A run table, benches that start from a short preamble, faults aimed at
+       single-run rows.
+     - the time of the whole CI run
+   * - 10
+     - A diode-connected blocking MOS with its well at the source forward-biases
+       its drain junction into the well when it blocks. Held at tap_p3, D1 and D2
+       leak the chain into vdd, and the muxn blocking NMOS lets a drooping tap_n2
+       pull a holding electrode.
+     - high
+     - The well of every blocking element follows the higher (PMOS) or lower
+       (NMOS) of its two terminals through a cross-coupled selector pair. The
+       selectors leave up to one threshold of forward bias on the muxp wells while
+       the terminals are within a threshold of each other, so the stress row is
+       still open.
+     - stress (forward body junctions), latch, actuate
+   * - 11
+     - A latch run started from settled initial conditions reports its own start,
+       and a window of 2 ms cannot see a slow fall.
+     - high
+     - The latch bench starts with the electrodes released and ramps them under
+       the sequencer. A held differential is given only if no electrode falls by
+       more than 1 mV over the window, so the figure is a lower bound.
+     - latch (drift_mv)
+   * - 12
+     - Reset during a hold stops the clocks that the release path needs, so the
+       electrode stays charged, and the reset edge swaps negative for ground with
+       no break cycle.
+     - high
+     - Reset opens every electrode switch. On leaving reset the sequencer raises
+       run and completes a clocked release of both pairs before any select or
+       stop, whatever enable is.
+     - wake (reset path), sequencer and reset benches (not built yet)
+   * - 13
+     - release_time had no minimum, so a step down could leave the electrode above
+       its new target, and a value of 0 removed nothing.
+     - high
+     - release_time is clamped to at least 32 cycles. A release from the held
+       level to under 0.3 V took 18 cycles at tt on the limiter bench, with C_D
+       enlarged to about 2.9 pF. The slow corners are not yet simulated.
+     - limiter (release_cycles), stress (release and reselect), sequencer bench
+       (not built yet)

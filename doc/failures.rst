@@ -1,0 +1,150 @@
+Design failures
+===============
+
+Each entry is a failure that a simulation showed while the first cut was built,
+with its cause and its fix.
+
+Kit well-diode models stall the solver
+--------------------------------------
+
+The p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``)
+and the 11 V p-well diode (``sky130_fd_pr__diode_pw2nd_11v0``) carry a series
+resistance of about 1e-9 Ohm divided by the area in um2. A 100 um2 well then has a
+branch of about 1e11 S inside the diode. With the diode's p-side far from 0 V the
+currents in that branch lose all precision. A reverse-biased well diode sourced tens
+of microamps, a 10 pF tap moved by volts per microsecond, and the limiter and pump
+benches either stalled or drove tap_n2 into breakdown. An operating point does not
+show it.
+
+Every isolated p-well is now modelled with ``sky130_fd_pr__diode_pw2nd_11v0`` and
+``rs_int=0``, which removes the series resistance. Deep n-wells and n-wells to the
+substrate use ``sky130_fd_pr__model__parasitic__diode_ps2dn`` with the anode at vss,
+where the same fault does not appear.
+
+Deep n-well diode reversed
+--------------------------
+
+The deep n-well diode under the stage-2 switches of pump_pos was entered with its
+anode at tap_p2. The operating point then drew 164 mA from vdd and clamped tap_p2
+one diode drop above ground. The anode is now at vss.
+
+P-wells at vdd over a deep n-well at tap_p2
+-------------------------------------------
+
+The stage-2 plate-driver NMOS of pump_pos, and the domain-2 NMOS of muxp, first sat
+in a p-well at vdd over a deep n-well at tap_p2. At any start from zero tap_p2 is
+below vdd, so that junction is forward-biased. It drew about 150 mA in the pump's
+operating point and stopped the macro run at 4 us. Those NMOS now sit in the
+substrate, where their sources at vdd keep at most 3.47 V of body-source reverse
+bias, within the 5.5 V rating.
+
+Supplies stepped at time zero
+-----------------------------
+
+With vdd present at full value in the first operating point and every tap at zero,
+the operating point found forward well junctions from vdd into the taps. The macro
+benches now ramp vdd and vddl from zero over 10 us, as a supply does.
+
+Unknown logic on a clock edge
+-----------------------------
+
+An ``adc_bridge`` with separate low and high thresholds passes each edge through an
+unknown state. The sequencer's registers sampled the unknown on the clock edge and
+held X for the rest of the run. Every bridge into the sequencer now has one threshold
+at half of vddl.
+
+Long-channel stacks in the muxn drivers
+---------------------------------------
+
+Two 0.42 / 20 devices in series in the current-starved drivers put a node of a few
+attofarads between two large gate charges, and the solver reported -21 V on it at
+every edge. One 0.42 / 20 device in each direction is used instead, with a MIM on the
+output sized for the edge. The kit's models bin these devices only up to L = 20.2 um.
+
+Shifter contention after a negative switch
+------------------------------------------
+
+With a 0.42 / 1 latch and a 1 / 0.5 set path, the vdd to tap_n1 shifter could not
+flip while tap_n1 had drooped to -2 V after the electrode was switched negative. The
+contention current from vdd into tap_n1 exceeded what the pump supplies, tap_n1 rose
+to -0.8 V, and S0 could no longer be turned on. The set paths are now 2 / 0.5 and the
+latches 0.42 / 4. A release within about 1 ms of the negative switch still fails,
+which the sequencer's two-cycle hold does not yet prevent (see the weak points in the
+datasheet section of the README).
+
+Shifter outputs kicked past their rails
+---------------------------------------
+
+Fast input edges and the strong set path pushed the muxn shifter outputs up to
+0.75 V beyond their rails, forward-biasing the latch PMOS drains. MIM capacitors on
+every latch node (20 fF and 35 fF) and 1 / 0.5 input NMOS hold them within the rails.
+
+Blocking well at S1 turn-on
+---------------------------
+
+The drain of S1 fell 0.45 V in 0.13 us, before either well selector of the muxn
+blocking element reached its threshold, and the well junction to the cathode reached
+0.34 V. A 2 / 0.5 blocking NMOS with 4 / 0.5 selectors brought it to 0.28 V at tt.
+
+Select shifter stuck half-switched
+----------------------------------
+
+In the muxp domain shifter the mid-rail keepers were cross-coupled to the outputs.
+The clamp stops the falling output at the mid rail plus abs(VTP), which left the
+keeper on the other output on with about 1 V of drive, fighting the PMOS that had to
+flip. The fight sagged tap_p2 through the pump's output resistance, the domain
+shrank to about 1 V and the shifter could no longer finish. It then held 46 nA from
+tap_p2 for good. The keepers are now gated by the writer nodes, so each turns off as
+soon as its writer pulls and never opposes the latch.
+
+Release too slow
+----------------
+
+With C_D near 1 pF a release from the held level took 56 cycles, which would put the
+release that follows every reset into the 25 ms start-up budget. C_D is now about
+2.9 pF and the release takes 18 cycles at tt.
+
+Tight relative tolerance stops the macro run
+--------------------------------------------
+
+With reltol at 1e-4 the whole macro stopped with a timestep too small at the first
+pump edge, on a select input. The default tolerance passes the same edge, so the
+configuration sets none. The macro benches also limit the step to 20 us instead of
+the print step, which had held the step at 1 us between clock edges.
+
+Co-simulation that does not load
+--------------------------------
+
+A d_cosim model whose compiled sequencer is missing prints a message and leaves every
+output at zero, so the run goes on with the pump stopped and the electrodes
+released. Every macro bench now measures the first rise of run and uses it in a
+printed figure (run_ms), so a missing sequencer voids the run.
+
+Forward bias of the blocking-element wells (open)
+-------------------------------------------------
+
+The cross-coupled well selectors of the muxp blocking elements switch only when the
+two terminals differ by more than abs(VTP), about 1 V. A smaller step on the higher
+terminal forward-biases its junction into the well until the well catches up.
+Widening the selectors from 0.42 to 4 um cut the worst case on D3 from 0.98 V to
+0.50 V but barely moved D1 and D2 (0.99 V and 0.94 V), against the 0.3 V rating.
+This stays open on the stress row.
+
+Select shifter deadlock at start-up
+-----------------------------------
+
+In the whole macro, started with its taps charged only through the pump, the
+domain-2 select shifter of muxp came up with both latch sides partly on while
+tap_p2 was still less than one threshold above vdd. Its contention drew about 57 nA
+from tap_p2, which held tap_p2 near 3.9 V, so the domain never grew enough to let
+the shifter resolve. The latch PMOS are now 0.42 / 20, which cuts that contention to
+a few nA, well inside what the pump supplies, and tap_p2 rises through it.
+
+Ripple counted the settling of the electrode
+--------------------------------------------
+
+The latch bench first took the ripple as the peak-to-peak differential over the whole
+2 ms window. The positive electrodes were still rising by about 70 mV over that
+window, so the figure read 100 mV where the ripple of each clock period was 26 mV.
+The ripple is now the largest peak-to-peak within one clock period of the window,
+and the rise is reported as the drift.

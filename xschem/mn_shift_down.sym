@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -70 60 -70 {}
+L 4 -60 70 60 70 {}
+L 4 -60 -70 -60 70 {}
+L 4 60 -70 60 70 {}
+L 4 -80 -50 -60 -50 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=in dir=in}
+T {in} -55 -56 0 0 0.15 0.15 {}
+L 4 -80 -30 -60 -30 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=inb dir=in}
+T {inb} -55 -36 0 0 0.15 0.15 {}
+L 4 60 -50 80 -50 {}
+B 5 77.5 -52.5 82.5 -47.5 {name=out dir=out}
+T {out} 55 -56 0 1 0.15 0.15 {}
+L 4 60 -30 80 -30 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=outb dir=out}
+T {outb} 55 -36 0 1 0.15 0.15 {}
+L 4 60 -10 80 -10 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=high dir=inout}
+T {high} 55 -16 0 1 0.15 0.15 {}
+L 4 60 10 80 10 {}
+B 5 77.5 7.5 82.5 12.5 {name=mid dir=inout}
+T {mid} 55 4 0 1 0.15 0.15 {}
+L 4 60 30 80 30 {}
+B 5 77.5 27.5 82.5 32.5 {name=low dir=inout}
+T {low} 55 24 0 1 0.15 0.15 {}
+L 4 60 50 80 50 {}
+B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
+T {vss} 55 44 0 1 0.15 0.15 {}
+T {@symname} -55 -95 0 0 0.2 0.2 {}
+T {@name} -55 75 0 0 0.2 0.2 {}

@@ -1,0 +1,65 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {1 / 1, input switch, n-well at vss} -220 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 -100 0 0 {name=M1 W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 -130 0 1 {name=l1 lab=in}
+C {devices/lab_pin.sym} -220 -100 0 0 {name=l2 lab=fly_b}
+C {devices/lab_pin.sym} -180 -70 0 1 {name=l3 lab=fly_a}
+C {devices/lab_pin.sym} -180 -100 0 1 {name=l4 lab=pbody}
+T {1 / 1, input switch} 80 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 -100 0 0 {name=M2 W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -130 0 1 {name=l5 lab=in}
+C {devices/lab_pin.sym} 80 -100 0 0 {name=l6 lab=fly_a}
+C {devices/lab_pin.sym} 120 -70 0 1 {name=l7 lab=fly_b}
+C {devices/lab_pin.sym} 120 -100 0 1 {name=l8 lab=pbody}
+T {1 / 1, output switch, isolated p-well at the stage output} 380 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M3 W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l9 lab=fly_a}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l10 lab=fly_b}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l11 lab=out}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l12 lab=out}
+T {1 / 1, output switch} 680 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -100 0 0 {name=M4 W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l13 lab=fly_b}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l14 lab=fly_a}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l15 lab=out}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l16 lab=out}
+T {5 pF flying capacitor, bottom plate driven} -220 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 100 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} -200 70 0 1 {name=l17 lab=fly_a}
+C {devices/lab_pin.sym} -200 130 0 1 {name=l18 lab=plate_a}
+T {5 pF flying capacitor, bottom plate driven} 80 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 100 70 0 1 {name=l19 lab=fly_b}
+C {devices/lab_pin.sym} 100 130 0 1 {name=l20 lab=plate_b}
+T {10 pF reservoir, stacked on the input} 380 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=C3 model=cap_mim_m3_1 W=25 L=25 MF=8 spiceprefix=X}
+C {devices/lab_pin.sym} 400 70 0 1 {name=l21 lab=in}
+C {devices/lab_pin.sym} 400 130 0 1 {name=l22 lab=out}
+C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=plate_a}
+C {devices/ipin.sym} -500 -170 0 0 {name=p2 lab=plate_b}
+C {devices/iopin.sym} -500 -140 0 0 {name=p3 lab=in}
+C {devices/iopin.sym} -500 -110 0 0 {name=p4 lab=out}
+C {devices/iopin.sym} -500 -80 0 0 {name=p5 lab=fly_a}
+C {devices/iopin.sym} -500 -50 0 0 {name=p6 lab=fly_b}
+C {devices/iopin.sym} -500 -20 0 0 {name=p7 lab=pbody}

@@ -1,0 +1,134 @@
+# hvgm
+
+hvgm is a hard macro for the actuation die of a millimetre-scale micro-robot. It
+holds two electrode pairs of 10 pF per electrode at 12 V or more of differential,
+from one 3.3 V supply, for under 1 uW. One positive and one negative charge pump run
+all the time, and each pair has a positive multiplexer (HV-MUXP) that feeds its
+positive electrode from the pump taps through switched-capacitor limiters, and a
+negative multiplexer (HV-MUXN) that connects its negative electrode to ground or to
+the negative pump through current-bounded switches. A SystemVerilog sequencer runs
+the pump and steps the tap selection. The circuit uses only the g5v0d10v5 devices,
+res_high_po and cap_mim_m3_1 of SKY130, over 0 to 70 C and 3.135 to 3.465 V.
+
+It scales down the 70 V design of A High-Voltage Generator and Multiplexer for
+Electrostatic Actuation in Programmable Matter (Section III) to the 10.5 V rating of
+the g5v0d10v5 devices.
+
+```
+              vddl 1.8 V                          vdd 3.3 V
+                  |                                   |
+ clock, reset_n,  |                                   |
+ enable, targets ─► sequencer ─ run ───────────► clock_gen ─► phase_a/b, phi1/2
+                  |                                   |
+                  |                                   ├─► pump_pos ─► tap_p2, tap_p3 (tap_p1 = vdd)
+                  |                                   └─► pump_neg ─► tap_n1, tap_n2
+                  ├─ select_a[3:1], release_a ───► muxp_a ─► pair_a_pos
+                  ├─ select_b[3:1], release_b ───► muxp_b ─► pair_b_pos
+                  ├─ ground_a, negative_on_a ────► muxn_a ─► pair_a_neg
+                  └─ ground_b, negative_on_b ────► muxn_b ─► pair_b_neg
+```
+
+## Results at typical
+
+The figures below come from `signoff sim signoff/hvgm.toml BENCH --corner tt`, on
+the schematic at 3.3 V, 27 C and typical models, with junction areas on every device
+and estimated wire loads on the taps and electrodes. No layout is drawn yet, so no
+figure is from an extracted netlist, and no figure is from the model, which is not
+built yet. The whole-run state of every row at every corner is what `make test`
+prints, and the open rows are in signoff/pending.
+
+| Row | Limit | Figure at tt | Bench |
+|---|---|---|---|
+| held_typical | at least 12 V | 14.38 V | latch |
+| latch_power | at most 1000 nW (stretch 400 nW) | 44.4 nW | latch |
+| ripple | at most 100 mV | 26.5 mV | latch |
+| peak_negative_current | at most 5 uA | 1.17 uA at 3.465 V, 1.01 uA at 3.135 V | negpeak |
+| startup | at most 25 ms | 20.9 ms | wake |
+| actuate_time | at most 25 ms | ACTUATE_TIME | actuate |
+| disturbance | at most 200 mV | DISTURBANCE | actuate |
+| device_ratings | at least 0 V | -4.09 V (not met) | stress |
+| held_differential_stretch | at least 15 V | 14.38 V (not met) | latch |
+
+In the latch run the positive electrodes sit at 8.3 V and the negative ones at
+-6.14 V, with tap_p3 at 9.11 V and tap_n2 at -6.38 V. They still rise by 5 mV or more
+over the 2 ms window (drift_mv), so the held differential is a lower bound. The
+least margin of the stress run is a limiter gate in cell 1 of muxp after the pump is
+restarted (Vgs 9.6 V against 5.5 V); the other misses are the forward bias of the
+blocking-element wells, which the cross-coupled selectors hold only to within one
+threshold, and the drain junctions of the pump switches while the pump starts.
+
+### CPU time
+
+Each bench runs on one thread. The times were taken on 8 cores with four to six runs
+at once, so a run alone is somewhat faster.
+
+| Bench | Simulated | CPU time at tt | Budget |
+|---|---|---|---|
+| latch | 36 ms (20 ms at 5 kHz, 16 ms at 2 kHz) | 5.3 min | 2 min |
+| wake | 35 ms at 5 kHz from zero | 7.3 min | 3 min |
+| actuate | 36 ms at 5 kHz | ACTUATE_CPU | 3 min |
+| stress | 45 ms at 5 kHz, every node saved | 9.8 min | 4 min |
+| negpeak | 4.5 ms at 5 kHz, one supply end | 0.5 min | 20 s |
+
+Every macro bench is over its budget. The time goes into the clock edges: about 180
+timepoints each, from the chain of shifters, non-overlap delays and starved drivers
+that every edge sets off.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.3 V, 0 V | analog supply and pump input |
+| vddl | supply | 1.8 V | sequencer and the input shifters |
+| clock | in | vddl | pump and sequencer clock: 2 kHz to hold, 5 kHz to wake and actuate |
+| reset_n | in | vddl | synchronous reset, active low |
+| enable | in | vddl | high runs the pump; low releases both pairs, then stops it |
+| target_a[1:0], target_b[1:0] | in | vddl | positive level: 0 released, 1 to 3 for tap_p1 to tap_p3 |
+| negative_a, negative_b | in | vddl | negative electrode at tap_n2 (1) or ground (0) |
+| dwell[7:0] | in | vddl | clock cycles a tap step; values below 16 act as 16 |
+| release_time[7:0] | in | vddl | clock cycles of a release; values below the minimum act as the minimum |
+| pair_a_pos, pair_a_neg, pair_b_pos, pair_b_neg | out | -6.9 to 10.4 V | electrode pads, 10 pF each |
+
+## Sequencing
+
+A pair ramps one tap a dwell, always from tap_p1 after a reset or a release, with a
+thermometer select, so selecting tap_p3 closes the cells of all three taps. A lower
+target is reached by a release and a new ramp. Release and any select, and ground and
+negative, are never asserted together, and at least one whole clock cycle with
+neither lies between them. The negative side of a pair moves to tap_n2 two cycles
+before its first positive step.
+
+Reset opens every electrode switch and stops the pump. On leaving reset the sequencer
+raises run and releases both pairs with the clock running, whatever enable is, before
+it selects any tap or stops. Enable low releases both pairs the same way and then
+lowers run.
+
+## Sign-off and build
+
+`signoff` is a tool the project needs: it is installed on the build machines and is
+not part of this repository. It judges the benches, the logic and the layout against
+the specification's rows, and its last line is the verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is on the list in
+signoff/pending, which the test command prints.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem leaf cells, builds the sequencer for co-simulation, and runs the whole macro at typical through `signoff sim` (the latch bench), printing its figures |
+| `make test` | the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/, and the pending list |
+
+The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys
+and signoff, with the SKY130 PDK under PDK_ROOT. Python 3 runs the stress script and
+its tests (numpy, pytest).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells, schematics and symbols |
+| spice/ | the blocks above the leaves and the analog top hvgm |
+| rtl/ | the sequencer |
+| benches/ | ngspice testbenches and the co-simulation harness |
+| scripts/ | the device stress measurement |
+| tests/ | unit tests of the scripts, with their own inputs in tests/cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the review table and the design failures |
