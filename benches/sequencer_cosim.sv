@@ -1,7 +1,10 @@
-`timescale 1ns / 1ps
+`timescale 1us / 1us
 
 // d_cosim lists vector bits from the highest index down, so the deck names
-// inputs[24] first and outputs[12] first
+// inputs[24] first and outputs[12] first.
+// The co-simulation shim reports an error whenever ngspice backs up by more than
+// one tick after a rejected step, which it does by up to a few hundred ns near a
+// clock edge, so the logic runs on a 1 us tick (the clock period is 200 us or more).
 module sequencer_cosim (
     input  logic [24:0] inputs,
     output logic [12:0] outputs

@@ -44,7 +44,7 @@ ainputs [clock reset_n enable target_a1 target_a0 target_b1 target_b0 negative_a
 alogic [d_clock d_reset_n d_enable d_ta1 d_ta0 d_tb1 d_tb0 d_na d_nb
 + dw7 dw6 dw5 dw4 dw3 dw2 dw1 dw0 rt7 rt6 rt5 rt4 rt3 rt2 rt1 rt0]
 + [d_run d_sa3 d_sa2 d_sa1 d_ra d_ga d_na_on d_sb3 d_sb2 d_sb1 d_rb d_gb d_nb_on] sequencer_logic
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=20n irreversible=1
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"] delay=20n
 
 aoutputs [d_run d_sa3 d_sa2 d_sa1 d_ra d_ga d_na_on d_sb3 d_sb2 d_sb1 d_rb d_gb d_nb_on]
 + [b_run b_sa3 b_sa2 b_sa1 b_ra b_ga b_na_on b_sb3 b_sb2 b_sb1 b_rb b_gb b_nb_on] output_bridge

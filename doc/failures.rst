@@ -148,3 +148,21 @@ The latch bench first took the ripple as the peak-to-peak differential over the 
 window, so the figure read 100 mV where the ripple of each clock period was 26 mV.
 The ripple is now the largest peak-to-peak within one clock period of the window,
 and the rise is reported as the drift.
+
+Co-simulation time reversal
+---------------------------
+
+With the sequencer on a 1 ps tick, the actuate runs and two stress runs stopped on
+an error of the Icarus co-simulation shim at the first clock edge after a target
+change: ngspice rejected a step that ended at an input event of the logic and backed
+up by 10 ns to a few hundred ns, behind the time that Icarus had already reached.
+An input delay of 2 us moved the error but did not remove it, and neither did the
+irreversible flag of d_cosim. The shim accepts a step back within one tick, so the
+sequencer now runs on a 1 us tick, which is far finer than its 200 us clock period.
+
+Start-up from zero at ss_hot (open)
+-----------------------------------
+
+The wake run from zero stops at ss_hot with a timestep too small at the first pump
+edge, 1 ms into the run. The same edge passes at the other four corners. It stays on
+the start-up row until the start-up of the pump and muxp from zero is made robust.

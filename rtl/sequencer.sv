@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1us / 1us
 
 module sequencer #(
     parameter logic [7:0] DWELL_MIN = 8'd16,

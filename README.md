@@ -44,15 +44,22 @@ prints, and the open rows are in signoff/pending.
 | ripple | at most 100 mV | 26.5 mV | latch |
 | peak_negative_current | at most 5 uA | 1.17 uA at 3.465 V, 1.01 uA at 3.135 V | negpeak |
 | startup | at most 25 ms | 20.9 ms | wake |
-| actuate_time | at most 25 ms | ACTUATE_TIME | actuate |
-| disturbance | at most 200 mV | DISTURBANCE | actuate |
+| actuate_time | at most 25 ms | 10.0 ms | actuate |
+| disturbance | at most 200 mV | 0 mV (see below) | actuate |
 | device_ratings | at least 0 V | -4.09 V (not met) | stress |
 | held_differential_stretch | at least 15 V | 14.38 V (not met) | latch |
 
 In the latch run the positive electrodes sit at 8.3 V and the negative ones at
 -6.14 V, with tap_p3 at 9.11 V and tap_n2 at -6.38 V. They still rise by 5 mV or more
-over the 2 ms window (drift_mv), so the held differential is a lower bound. The
-least margin of the stress run is a limiter gate in cell 1 of muxp after the pump is
+over the 2 ms window (drift_mv), so the held differential is a lower bound.
+
+Pair b of the actuate run is still settling upward when pair a starts to ramp. It
+rises by 1.23 V over the ramp and never falls below its level at the ramp start, so
+the disturbance figure, its largest fall, reads 0 mV. A disturbance smaller than that
+rise would not be seen, so a run that starts pair b settled is still needed to bound
+the disturbance properly.
+
+The least margin of the stress run is a limiter gate in cell 1 of muxp after the pump is
 restarted (Vgs 9.6 V against 5.5 V); the other misses are the forward bias of the
 blocking-element wells, which the cross-coupled selectors hold only to within one
 threshold, and the drain junctions of the pump switches while the pump starts.
@@ -66,7 +73,7 @@ at once, so a run alone is somewhat faster.
 |---|---|---|---|
 | latch | 36 ms (20 ms at 5 kHz, 16 ms at 2 kHz) | 5.3 min | 2 min |
 | wake | 35 ms at 5 kHz from zero | 7.3 min | 3 min |
-| actuate | 36 ms at 5 kHz | ACTUATE_CPU | 3 min |
+| actuate | 36 ms at 5 kHz | 7.4 min | 3 min |
 | stress | 45 ms at 5 kHz, every node saved | 9.8 min | 4 min |
 | negpeak | 4.5 ms at 5 kHz, one supply end | 0.5 min | 20 s |
 
