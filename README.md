@@ -37,6 +37,13 @@ figure is from an extracted netlist, and no figure is from the model, which is n
 built yet. The whole-run state of every row at every corner is what `make test`
 prints, and the open rows are in signoff/pending.
 
+In the whole run of `make test` (every corner, schematic) the held differential lies
+between 13.5 V (ss_cold) and 15.1 V (ff_hot), the peak negative-side current is at
+most 1.36 uA over the corners, both supply ends and 12 mismatch samples, start-up
+takes 20.7 to 21.5 ms where it runs, and the ramp takes 9.8 to 10.2 ms. The run from
+zero at ss_hot stops at the first pump edge, and the device stress margin is negative
+at every corner (-5.47 V at ff_hot). The whole run took 29 minutes on 8 cores.
+
 | Row | Limit | Figure at tt | Bench |
 |---|---|---|---|
 | held_typical | at least 12 V | 14.38 V | latch |
@@ -81,6 +88,16 @@ Every macro bench is over its budget. The time goes into the clock edges: about 
 timepoints each, from the chain of shifters, non-overlap delays and starved drivers
 that every edge sets off.
 
+## Blocks
+
+| Block | Contents |
+|---|---|
+| clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time) and phi1 and phi2 (non-overlapping, both low while stopped) |
+| pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2 |
+| pump_neg | the mirror, reaching tap_n1 and tap_n2, NMOS in isolated p-wells over a deep n-well at vss |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements with switched wells, and the release path (S_D1, about 2.9 pF of C_D, S_D2) |
+| muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (res_high_po, about 1.3 MOhm) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0; current-starved gate drives; a blocking NMOS with a switched well |
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -102,8 +119,8 @@ A pair ramps one tap a dwell, always from tap_p1 after a reset or a release, wit
 thermometer select, so selecting tap_p3 closes the cells of all three taps. A lower
 target is reached by a release and a new ramp. Release and any select, and ground and
 negative, are never asserted together, and at least one whole clock cycle with
-neither lies between them. The negative side of a pair moves to tap_n2 two cycles
-before its first positive step.
+neither lies between them. The negative side of a pair moves to tap_n2 at least two
+cycles before its first positive step.
 
 Reset opens every electrode switch and stops the pump. On leaving reset the sequencer
 raises run and releases both pairs with the clock running, whatever enable is, before
