@@ -24,7 +24,8 @@ build/xschem/%.spice: xschem/%.sch
 
 rtl: $(COSIM)
 
-$(COSIM): $(RTL) benches/sequencer_cosim.sv
+# the wrapper comes first, so its timescale also covers the sequencer
+$(COSIM): benches/sequencer_cosim.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
 

@@ -158,7 +158,8 @@ change: ngspice rejected a step that ended at an input event of the logic and ba
 up by 10 ns to a few hundred ns, behind the time that Icarus had already reached.
 An input delay of 2 us moved the error but did not remove it, and neither did the
 irreversible flag of d_cosim. The shim accepts a step back within one tick, so the
-sequencer now runs on a 1 us tick, which is far finer than its 200 us clock period.
+sequencer now runs on a 1 us tick, set by the co-simulation wrapper, which is far
+finer than its 200 us clock period.
 
 Start-up from zero at ss_hot (open)
 -----------------------------------

@@ -1,5 +1,3 @@
-`timescale 1us / 1us
-
 module sequencer #(
     parameter logic [7:0] DWELL_MIN = 8'd16,
     // a release from tap_p3 to under 0.3 V took 18 cycles at tt on the limiter
