@@ -1,4 +1,5 @@
 * hvgm analog top: both pumps, their clocks and two electrode pairs
+.include $ROOT/spice/wells.spice
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/pump_pos.spice
 .include $ROOT/spice/pump_neg.spice
