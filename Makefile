@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sequencer.sv
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test clean crossed
 
 all: netlists rtl
 	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
@@ -39,3 +39,21 @@ test: netlists rtl
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# crossed corners, outside CI: each block's shortest bench at every corner of
+# sweeps/crossed.toml, figures kept in build/crossed/
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ss_cold_high_supply ff_hot_low_supply ss_low_passives ff_high_passives
+CROSSED_BENCHES := pump limiter negpeak latch
+
+# one bench at a time per folder, because signoff empties a bench's run folder first
+crossed: $(addprefix build/crossed/,$(CROSSED_BENCHES))
+	@cat $(addprefix build/crossed/,$(CROSSED_BENCHES))
+
+build/crossed/%: netlists rtl
+	@mkdir -p build/crossed
+	@rm -f $@
+	@for corner in $(CROSSED_CORNERS); do \
+	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner > $@.$$corner.log 2>&1 \
+	    || echo "$* $$corner: signoff sim failed" >> $@; \
+	  grep -h " $$corner: " $@.$$corner.log >> $@ || echo "$* $$corner: no figures" >> $@; \
+	done

@@ -1,32 +1,39 @@
 latch: both pairs held at tap_p3 and tap_n2, 2 kHz clock
-.include $ROOT/benches/hvgm_bench.spice
+.include $ROOT/benches/macro.spice
 .include $ROOT/benches/supplies_charged.spice
-.param dwell_cycles=16 release_cycles=0
+.include $ROOT/benches/hold_b.spice
 
-* ramp at 5 kHz, then hold at 2 kHz from t_slow; measure the last 2 ms
-.param t_slow=20m t_stop=36m window=2m
+* a hold needs no acting logic, so run, pair a's selects and negative switch are
+* held static through the vddl buffers as the sequencer holds them
+vrun run_source 0 {vddl}
+rrun run_source run_in 1k
+xbuffer_run run_in run vddl 0 buffer_vddl
+xbuffer_sa1 hold_b select_a1 vddl 0 buffer_vddl
+xbuffer_sa2 hold_b select_a2 vddl 0 buffer_vddl
+xbuffer_sa3 hold_b select_a3 vddl 0 buffer_vddl
+xbuffer_na hold_b negative_on_a vddl 0 buffer_vddl
+xbuffer_ra open_b release_a vddl 0 buffer_vddl
+xbuffer_ga open_b ground_a vddl 0 buffer_vddl
+
+* The electrodes start below their settled levels at every corner and charge toward
+* them, so a figure taken while every electrode still rises is a lower bound.
+.ic v(pair_a_pos)={3*vdd-2.2} v(pair_b_pos)={3*vdd-2.2}
+.ic v(pair_a_neg)={-2*vdd+0.8} v(pair_b_neg)={-2*vdd+0.8}
+
+* trtol stays at 1, as XSPICE sets it in the benches with the sequencer, because the
+* default of 7 moved power by 4 % and ripple by 5 % in this bench at tt
+.option trtol=1
+
+.param t_stop=12m window=2m
 .csparam t_stop={t_stop} window={window}
-vclock_fast clock_fast 0 pulse(0 {vddl} 100u 20n 20n 100u 200u 99)
-vclock_slow clock_source clock_fast pulse(0 {vddl} {t_slow} 20n 20n 250u 500u)
-vreset reset_source 0 pwl(0 0 500u 0 500.02u {vddl})
-venable enable_source 0 {vddl}
-vta1 target_a1_source 0 {vddl}
-vta0 target_a0_source 0 {vddl}
-vtb1 target_b1_source 0 {vddl}
-vtb0 target_b0_source 0 {vddl}
-vna negative_a_source 0 {vddl}
-vnb negative_b_source 0 {vddl}
+vclock clock_source 0 pulse(0 {vddl} 250u 20n 20n 250u 500u)
 
 .tran 1u {t_stop} 0 20u
 .control
-save v(run) v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(xhvgm.tap_p3) v(xhvgm.tap_n2)
+save v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(xhvgm.tap_p3) v(xhvgm.tap_n2)
 save i(vvdd) i(vvddl) v(vdd_source) v(vddl_source)
 run
 
-* the sequencer must have raised run, or the co-simulation did not load
-meas tran run_rise when v(run)=0.9 rise=1
-let run_ms = run_rise * 1e3
-echo "run_ms = $&run_ms"
 let t_end = t_stop
 let t_window = t_end - window
 let t_first = t_window + 0.5m

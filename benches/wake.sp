@@ -1,5 +1,5 @@
 wake: reset, then enable from zero at 5 kHz, both targets 3 and negative
-.include $ROOT/benches/hvgm_bench.spice
+.include $ROOT/benches/sequenced.spice
 .include $ROOT/benches/supplies_from_zero.spice
 .param dwell_cycles=16 release_cycles=0
 .param t_enable=500u t_stop=35m
@@ -17,8 +17,9 @@ vnb negative_b_source 0 {vddl}
 
 .tran 1u {t_stop} 0 20u
 .control
-save v(run) v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(xhvgm.tap_p3) v(xhvgm.tap_n2)
+save all
 run
+write stress.raw
 
 * the sequencer must have raised run, or the co-simulation did not load
 meas tran run_rise when v(run)=0.9 rise=1
@@ -27,10 +28,11 @@ echo "run_ms = $&run_ms"
 let diff_a = v(pair_a_pos) - v(pair_a_neg)
 let diff_b = v(pair_b_pos) - v(pair_b_neg)
 let t_last = t_stop - 1m
+let t_before = t_last - 1m
 meas tran final_a avg diff_a from=$&t_last to=$&t_stop
 meas tran final_b avg diff_b from=$&t_last to=$&t_stop
-let t_before = t_last - 1m
 meas tran before_a avg diff_a from=$&t_before to=$&t_last
+meas tran before_b avg diff_b from=$&t_before to=$&t_last
 let final = final_a
 if final_b < final
   let final = final_b
@@ -43,9 +45,22 @@ if cross_b > cross
   let cross = cross_b
 end
 let t90_ms = (cross - t_enable) * 1e3
-let slope_mv_per_ms = final_a - before_a
+
+* Either pair still moving by more than 10 mV/ms (0.07 % of 14 V) over the last
+* millisecond would move its final level, and so the 90 % crossing, by more than the
+* figure's resolution, so no t90 is given then.
+let slope_a = abs(final_a - before_a) * 1e3
+let slope_b = abs(final_b - before_b) * 1e3
+let slope_mv_per_ms = slope_a
+if slope_b > slope_mv_per_ms
+  let slope_mv_per_ms = slope_b
+end
 echo "final_diff_v = $&final"
 echo "final_slope_mv_per_ms = $&slope_mv_per_ms"
-echo "t90_ms = $&t90_ms"
+if slope_mv_per_ms le 10
+  echo "t90_ms = $&t90_ms"
+else
+  echo "wake: a pair still rises by more than 10 mV/ms at the end, so no t90 is given"
+end
 .endc
 .end

@@ -1,8 +1,13 @@
 module sequencer #(
     parameter logic [7:0] DWELL_MIN = 8'd16,
     // a release from tap_p3 to under 0.3 V took 18 cycles at tt on the limiter
-    // bench; 32 leaves room for the slow corners, which are not yet simulated
-    parameter logic [7:0] RELEASE_MIN = 8'd32
+    // bench; 32 leaves room for the slow corners
+    parameter logic [7:0] RELEASE_MIN = 8'd32,
+    // cycles after run rises before any switch moves toward the pump
+    parameter logic [7:0] RECHARGE_CYCLES = 8'd16,
+    // cycles after a negative switch before any ground switch may close, because
+    // S0's gate is referenced to tap_n1, which droops when an electrode joins tap_n2
+    parameter logic [3:0] GROUND_WAIT = 4'd8
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -25,107 +30,209 @@ module sequencer #(
 );
 
     typedef enum logic [1:0] {
-        CLEARING,
-        RUNNING,
         RELEASING,
-        STOPPED
+        STOPPED,
+        RECHARGING,
+        RUNNING
     } mode_t;
 
-    mode_t mode;
-    logic  released_a, released_b;
-    logic  follow;
+    mode_t      mode;
+    logic       reset_caught;
+    logic       reset_sampled;
+    logic       follow;
+    logic       released_a, released_b;
+    logic       ground_allowed;
+    logic       negative_done_a, negative_done_b;
+    logic [7:0] run_age;
 
     logic [7:0] dwell_cycles, release_cycles;
     assign dwell_cycles   = (dwell < DWELL_MIN) ? DWELL_MIN : dwell;
     assign release_cycles = (release_time < RELEASE_MIN) ? RELEASE_MIN : release_time;
 
-    // pairs follow their targets only while running, else they release
-    assign follow = (mode == RUNNING);
+    // input synchronisers
+    logic       enable_sync;
+    logic [1:0] target_a_sync, target_b_sync;
+    logic       negative_a_sync, negative_b_sync;
 
-    // run and release of both pairs
-    always_ff @(posedge clock) begin
-        if (!reset_n) begin
-            mode <= CLEARING;
-            run  <= 1'b0;
-        end else begin
-            case (mode)
-                CLEARING, RELEASING: begin
-                    run <= 1'b1;
-                    if (released_a && released_b && run) begin
-                        if (enable) mode <= RUNNING;
-                        else mode <= STOPPED;
-                        run <= enable;
-                    end
-                end
-                RUNNING: begin
-                    run <= 1'b1;
-                    if (!enable) mode <= RELEASING;
-                end
-                STOPPED: begin
-                    run <= enable;
-                    if (enable) mode <= RUNNING;
-                end
-                default: begin
-                    mode <= CLEARING;
-                    run  <= 1'b0;
-                end
-            endcase
-        end
+    synchroniser #(.WIDTH(1)) sync_enable (
+        .clock(clock), .in(enable), .out(enable_sync)
+    );
+    synchroniser #(.WIDTH(1)) sync_negative_a (
+        .clock(clock), .in(negative_a), .out(negative_a_sync)
+    );
+    synchroniser #(.WIDTH(1)) sync_negative_b (
+        .clock(clock), .in(negative_b), .out(negative_b_sync)
+    );
+    word_synchroniser sync_target_a (
+        .clock(clock), .in(target_a), .out(target_a_sync)
+    );
+    word_synchroniser sync_target_b (
+        .clock(clock), .in(target_b), .out(target_b_sync)
+    );
+
+    // A reset pulse of any width is caught here and acknowledged only once the mode
+    // has left the pump paths, so the whole release runs even after a short pulse.
+    // Nothing else is forced by reset_n.
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) reset_caught <= 1'b1;
+        else if (reset_sampled && (mode == RELEASING || mode == STOPPED)) reset_caught <= 1'b0;
     end
 
-    pair_control pair_a (
+    always_ff @(posedge clock) reset_sampled <= reset_n;
+
+    // pairs follow their targets only while running
+    assign follow = (mode == RUNNING);
+
+    // ground closes only once tap_n1 has recovered from both pairs' last negative switch
+    assign ground_allowed = negative_done_a && negative_done_b;
+
+    // run and the release of both pairs
+    always_ff @(posedge clock) begin
+        case (mode)
+            RELEASING: begin
+                run <= 1'b1;
+                if (released_a && released_b) begin
+                    if (!enable_sync || reset_caught) begin
+                        mode <= STOPPED;
+                        run  <= 1'b0;
+                    end else if (run_age >= RECHARGE_CYCLES) begin
+                        mode <= RUNNING;
+                    end else begin
+                        mode <= RECHARGING;
+                    end
+                end
+            end
+            STOPPED: begin
+                if (enable_sync && !reset_caught) begin
+                    mode <= RECHARGING;
+                    run  <= 1'b1;
+                end else begin
+                    run <= 1'b0;
+                end
+            end
+            RECHARGING: begin
+                run <= 1'b1;
+                if (!enable_sync || reset_caught) mode <= RELEASING;
+                else if (run_age >= RECHARGE_CYCLES) mode <= RUNNING;
+            end
+            RUNNING: begin
+                run <= 1'b1;
+                if (!enable_sync || reset_caught) mode <= RELEASING;
+            end
+            default: begin
+                mode <= RELEASING;
+                run  <= 1'b1;
+            end
+        endcase
+    end
+
+    // cycles since run rose, for the pump's recharge
+    always_ff @(posedge clock) begin
+        case (mode)
+            RELEASING, RECHARGING, RUNNING: begin
+                if (!run) run_age <= 8'd0;
+                else if (run_age != 8'hff) run_age <= run_age + 8'd1;
+            end
+            default: run_age <= 8'd0;
+        endcase
+    end
+
+    pair_control #(.GROUND_WAIT(GROUND_WAIT)) pair_a (
         .clock         (clock),
-        .reset_n       (reset_n),
         .clock_running (run),
         .follow        (follow),
-        .target        (target_a),
-        .negative      (negative_a),
+        .target        (target_a_sync),
+        .negative      (negative_a_sync),
         .dwell_cycles  (dwell_cycles),
         .release_cycles(release_cycles),
+        .ground_allowed(ground_allowed),
         .select        (select_a),
         .release_on    (release_a),
         .ground        (ground_a),
         .negative_on   (negative_on_a),
+        .negative_done (negative_done_a),
         .released      (released_a)
     );
 
-    pair_control pair_b (
+    pair_control #(.GROUND_WAIT(GROUND_WAIT)) pair_b (
         .clock         (clock),
-        .reset_n       (reset_n),
         .clock_running (run),
         .follow        (follow),
-        .target        (target_b),
-        .negative      (negative_b),
+        .target        (target_b_sync),
+        .negative      (negative_b_sync),
         .dwell_cycles  (dwell_cycles),
         .release_cycles(release_cycles),
+        .ground_allowed(ground_allowed),
         .select        (select_b),
         .release_on    (release_b),
         .ground        (ground_b),
         .negative_on   (negative_on_b),
+        .negative_done (negative_done_b),
         .released      (released_b)
     );
 
 endmodule
 
-module pair_control (
+module synchroniser #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clock,
+    input  logic [WIDTH-1:0] in,
+    output logic [WIDTH-1:0] out
+);
+
+    logic [WIDTH-1:0] meta;
+
+    always_ff @(posedge clock) begin
+        meta <= in;
+        out  <= meta;
+    end
+
+endmodule
+
+// A two-bit word whose bits cross on different edges can read as a value that was
+// never asked for (1 to 2 read as 0 or 3), so a new word is taken only once two
+// synchronised samples agree.
+module word_synchroniser (
     input  logic       clock,
-    input  logic       reset_n,
+    input  logic [1:0] in,
+    output logic [1:0] out
+);
+
+    logic [1:0] synced, previous;
+
+    synchroniser #(.WIDTH(2)) sync (
+        .clock(clock), .in(in), .out(synced)
+    );
+
+    always_ff @(posedge clock) begin
+        previous <= synced;
+        if (synced == previous) out <= synced;
+    end
+
+endmodule
+
+module pair_control #(
+    parameter logic [3:0] GROUND_WAIT = 4'd8
+) (
+    input  logic       clock,
     input  logic       clock_running,
     input  logic       follow,
     input  logic [1:0] target,
     input  logic       negative,
     input  logic [7:0] dwell_cycles,
     input  logic [7:0] release_cycles,
+    input  logic       ground_allowed,
     output logic [3:1] select,
     output logic       release_on,
     output logic       ground,
     output logic       negative_on,
+    output logic       negative_done,
     output logic       released
 );
 
     typedef enum logic [2:0] {
         P_OPEN,
-        P_GAP_TO_RELEASE,
         P_DISCHARGE,
         P_RELEASED,
         P_GAP_TO_SELECT,
@@ -135,7 +242,6 @@ module pair_control (
 
     typedef enum logic [2:0] {
         N_OPEN,
-        N_GAP_TO_GROUND,
         N_GROUND,
         N_GAP_TO_NEGATIVE,
         N_NEGATIVE
@@ -145,145 +251,150 @@ module pair_control (
     negative_t  negative_state;
     logic [1:0] tap;
     logic [7:0] count;
-    logic [1:0] negative_age;
+    logic [3:0] negative_age;
     logic [1:0] wanted_tap;
     logic       wanted_negative;
     logic       negative_ready;
+    logic       want_select;
 
     assign wanted_tap      = follow ? target : 2'd0;
     assign wanted_negative = follow && negative;
 
     // the first positive step waits two cycles behind the negative switch
     assign negative_ready = !wanted_negative ||
-                            (negative_state == N_NEGATIVE && negative_age == 2'd2);
+                            (negative_state == N_NEGATIVE && negative_age >= 4'd2);
+    assign want_select    = (wanted_tap != 2'd0) && negative_ready;
 
-    assign released = (positive_state == P_RELEASED) && (negative_state == N_GROUND);
+    assign negative_done = (negative_age >= GROUND_WAIT);
+    assign released      = (positive_state == P_RELEASED) && (negative_state == N_GROUND);
 
-    // positive side: thermometer steps, release before any lower target
+    // Positive side: thermometer steps, a release before any lower target. P_OPEN is
+    // the empty cycle between an open select and the release, and P_GAP_TO_SELECT the
+    // one between the release and the first select.
     always_ff @(posedge clock) begin
-        if (!reset_n) begin
-            positive_state <= P_OPEN;
-            tap            <= 2'd0;
-            count          <= 8'd0;
-            select         <= 3'b000;
-            release_on     <= 1'b0;
-        end else begin
-            case (positive_state)
-                P_OPEN: begin
-                    if (clock_running) positive_state <= P_GAP_TO_RELEASE;
-                end
-
-                P_GAP_TO_RELEASE: begin
+        case (positive_state)
+            P_OPEN: begin
+                select <= 3'b000;
+                if (clock_running) begin
                     positive_state <= P_DISCHARGE;
                     release_on     <= 1'b1;
                     count          <= 8'd1;
+                end else begin
+                    release_on <= 1'b0;
                 end
+            end
 
-                P_DISCHARGE: begin
-                    if (count >= release_cycles) begin
-                        positive_state <= P_RELEASED;
-                        release_on     <= 1'b0;
-                    end else begin
-                        count <= count + 8'd1;
-                    end
+            P_DISCHARGE: begin
+                if (count >= release_cycles) begin
+                    positive_state <= P_RELEASED;
+                    release_on     <= 1'b0;
+                end else begin
+                    count <= count + 8'd1;
                 end
+            end
 
-                P_RELEASED: begin
-                    if (wanted_tap != 2'd0 && negative_ready) positive_state <= P_GAP_TO_SELECT;
-                end
+            P_RELEASED: begin
+                if (want_select) positive_state <= P_GAP_TO_SELECT;
+            end
 
-                P_GAP_TO_SELECT: begin
+            // a request withdrawn during the gap closes nothing
+            P_GAP_TO_SELECT: begin
+                if (want_select) begin
                     positive_state <= P_STEP;
                     tap            <= 2'd1;
                     select         <= 3'b001;
                     count          <= 8'd1;
+                end else begin
+                    positive_state <= P_RELEASED;
                 end
+            end
 
-                P_STEP: begin
-                    if (wanted_tap < tap) begin
-                        positive_state <= P_GAP_TO_RELEASE;
-                        select         <= 3'b000;
-                        tap            <= 2'd0;
-                    end else if (count < dwell_cycles) begin
-                        count <= count + 8'd1;
-                    end else if (wanted_tap > tap) begin
-                        tap    <= tap + 2'd1;
-                        select <= {select[2:1], 1'b1};
-                        count  <= 8'd1;
-                    end else begin
-                        positive_state <= P_HOLD;
-                    end
-                end
-
-                P_HOLD: begin
-                    if (wanted_tap < tap) begin
-                        positive_state <= P_GAP_TO_RELEASE;
-                        select         <= 3'b000;
-                        tap            <= 2'd0;
-                    end else if (wanted_tap > tap) begin
-                        positive_state <= P_STEP;
-                        tap            <= tap + 2'd1;
-                        select         <= {select[2:1], 1'b1};
-                        count          <= 8'd1;
-                    end
-                end
-
-                default: begin
+            P_STEP, P_HOLD: begin
+                if (wanted_tap < tap) begin
                     positive_state <= P_OPEN;
                     select         <= 3'b000;
-                    release_on     <= 1'b0;
+                    tap            <= 2'd0;
+                end else if (positive_state == P_STEP && count < dwell_cycles) begin
+                    count <= count + 8'd1;
+                end else if (wanted_tap > tap) begin
+                    positive_state <= P_STEP;
+                    tap            <= tap + 2'd1;
+                    select         <= {select[2:1], 1'b1};
+                    count          <= 8'd1;
+                end else begin
+                    positive_state <= P_HOLD;
                 end
-            endcase
-        end
+            end
+
+            default: begin
+                positive_state <= P_OPEN;
+                tap            <= 2'd0;
+                count          <= 8'd0;
+                select         <= 3'b000;
+                release_on     <= 1'b0;
+            end
+        endcase
     end
 
-    // negative side: one empty cycle between ground and negative
+    // Negative side: an empty cycle between ground and negative both ways, and ground
+    // only after tap_n1 has recovered.
     always_ff @(posedge clock) begin
-        if (!reset_n) begin
-            negative_state <= N_OPEN;
-            negative_age   <= 2'd0;
-            ground         <= 1'b0;
-            negative_on    <= 1'b0;
-        end else begin
-            case (negative_state)
-                N_OPEN: begin
-                    if (clock_running) negative_state <= N_GAP_TO_GROUND;
-                end
-
-                N_GAP_TO_GROUND: begin
+        case (negative_state)
+            N_OPEN: begin
+                negative_on <= 1'b0;
+                if (clock_running && ground_allowed) begin
                     negative_state <= N_GROUND;
                     ground         <= 1'b1;
+                end else begin
+                    ground <= 1'b0;
                 end
+            end
 
-                N_GROUND: begin
-                    if (wanted_negative) begin
-                        negative_state <= N_GAP_TO_NEGATIVE;
-                        ground         <= 1'b0;
-                    end
+            N_GROUND: begin
+                if (wanted_negative) begin
+                    negative_state <= N_GAP_TO_NEGATIVE;
+                    ground         <= 1'b0;
                 end
+            end
 
-                N_GAP_TO_NEGATIVE: begin
+            // a request withdrawn during the gap closes nothing
+            N_GAP_TO_NEGATIVE: begin
+                if (wanted_negative) begin
                     negative_state <= N_NEGATIVE;
                     negative_on    <= 1'b1;
-                    negative_age   <= 2'd0;
-                end
-
-                N_NEGATIVE: begin
-                    if (!wanted_negative) begin
-                        negative_state <= N_GAP_TO_GROUND;
-                        negative_on    <= 1'b0;
-                    end else if (negative_age != 2'd2) begin
-                        negative_age <= negative_age + 2'd1;
-                    end
-                end
-
-                default: begin
+                end else begin
                     negative_state <= N_OPEN;
-                    ground         <= 1'b0;
+                end
+            end
+
+            N_NEGATIVE: begin
+                if (!wanted_negative) begin
+                    negative_state <= N_OPEN;
                     negative_on    <= 1'b0;
                 end
-            endcase
-        end
+            end
+
+            default: begin
+                negative_state <= N_OPEN;
+                ground         <= 1'b0;
+                negative_on    <= 1'b0;
+            end
+        endcase
+    end
+
+    // Cycles since this pair's negative switch closed. An unknown state counts as a
+    // switch just closed, so ground waits the whole recovery after power-up.
+    always_ff @(posedge clock) begin
+        case (negative_state)
+            N_GAP_TO_NEGATIVE: begin
+                if (wanted_negative) negative_age <= 4'd0;
+                else if (negative_age != 4'd15) negative_age <= negative_age + 4'd1;
+            end
+            N_OPEN, N_GROUND, N_NEGATIVE: begin
+                if (negative_age != 4'd15) negative_age <= negative_age + 4'd1;
+            end
+            default: negative_age <= 4'd0;
+        endcase
     end
 
 endmodule
