@@ -1,4 +1,6 @@
+import math
 import os
+import shutil
 import subprocess
 import sys
 
@@ -7,7 +9,8 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
-sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+SCRIPT = os.path.join(HERE, "..", "scripts", "stress.py")
+sys.path.insert(0, os.path.dirname(SCRIPT))
 
 import stress  # noqa: E402
 
@@ -17,6 +20,7 @@ def write_raw(path, waves, binary=False):
     points = len(waves["time"])
     lines = [
         "Title: test",
+        "Date: none",
         "Plotname: Transient Analysis",
         "Flags: real",
         f"No. Variables: {len(names)}",
@@ -43,135 +47,331 @@ def write_raw(path, waves, binary=False):
         handle.write("\n".join(lines) + "\n")
 
 
-def run(netlist, raw):
-    result = subprocess.run(
-        [sys.executable, os.path.join(HERE, "..", "scripts", "stress.py"),
-         "--netlist", os.path.join(CASES, netlist), "--raw", str(raw)],
-        capture_output=True, text=True)
+def run(netlist, raw, *options):
+    """Run the script as signoff does and return its result and figures."""
+    command = [sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist)]
+    if raw is not None:
+        command += ["--raw", str(raw)]
+    result = subprocess.run(command + list(options), capture_output=True, text=True)
+    return result, figures_of(result.stdout)
+
+
+def figures_of(text):
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             figures[name] = float(value)
-    return result, figures
+    return figures
 
 
-def pair_waves(nmos_gate=4.5, pmos_well=10.2):
-    # nmos: vgs 4.5 V is the least margin (1.0 V), its well sits 1 V under the source
-    # pmos: source 10 V, well 10.2 V, drain 5 V, gate 6 V, so its least is forward 0.5 V
-    return {
-        "time": [0.0, 1e-3, 2e-3],
-        "v(dn)": [0.0, 8.0, 8.0],
-        "v(gn)": [0.0, nmos_gate, 0.0],
-        "v(wn)": [-1.0, -1.0, -1.0],
-        "v(dp)": [5.0, 5.0, 5.0],
-        "v(gp)": [6.0, 6.0, 6.0],
-        "v(tp)": [10.0, 10.0, 10.0],
-        "v(wp)": [pmos_well, pmos_well, pmos_well],
-    }
+def call(capsys, netlist, raw, *options):
+    """Run the script in this process; much faster for the many known answers."""
+    code = stress.main(["--netlist", os.path.join(CASES, netlist), "--raw", str(raw)] + list(options))
+    output = capsys.readouterr()
+    return code, output.out, output.err, figures_of(output.out)
 
 
-def test_known_margin_ascii(tmp_path):
-    write_raw(tmp_path / "a.raw", pair_waves())
-    result, figures = run("stress_pair.sp", tmp_path / "a.raw")
-    assert result.returncode == 0, result.stderr
-    assert figures["margin_v"] == pytest.approx(0.5, abs=1e-6)
-    assert figures["margin_vgs_v"] == pytest.approx(1.0, abs=1e-6)
-    assert figures["margin_vds_v"] == pytest.approx(2.5, abs=1e-6)
-    assert figures["margin_mim_v"] == pytest.approx(1.0, abs=1e-6)
-    assert figures["rated_devices"] == 3
+# known answers
+
+QUIET_NFET = {"d": 0.0, "g": 0.0, "s": 0.0, "b": -1.0}
+QUIET = {
+    "nfet": QUIET_NFET,
+    "pfet": {terminal: 10.0 - value for terminal, value in QUIET_NFET.items()},
+    "mim": {"a": 0.0, "c": 0.0},
+    "diode": {"a": -1.0, "c": 0.0},
+    "well": {"a": -1.0, "c": 0.0},
+}
 
 
-def test_known_margin_binary(tmp_path):
-    write_raw(tmp_path / "b.raw", pair_waves(), binary=True)
-    result, figures = run("stress_pair.sp", tmp_path / "b.raw")
-    assert result.returncode == 0, result.stderr
-    assert figures["margin_vgs_v"] == pytest.approx(1.0, abs=1e-6)
+def device_waves(changes, stressed_at=1e-3):
+    """Every device quiet (least margin 1.3 V, junctions 1 V reverse), changed at one time."""
+    times = [0.0, 1e-3, 2e-3]
+    waves = {"time": times}
+    for kind, quiet in QUIET.items():
+        for number in (1, 2):
+            for terminal, value in quiet.items():
+                stressed = changes.get((kind, number), {}).get(terminal, value)
+                waves[f"v(xhvgm.{kind}{number}_{terminal})"] = [
+                    stressed if time == stressed_at else value for time in times]
+    return waves
 
 
-def test_pmos_forward_sign(tmp_path):
-    # a well 0.2 V above the source is reverse bias for a pmos: forward margin 0.5 V, not 0.1 V
-    waves = pair_waves()
-    write_raw(tmp_path / "c.raw", waves)
-    _, figures = run("stress_swapped.sp", tmp_path / "c.raw")
-    assert figures["margin_body_source_forward_v"] == pytest.approx(0.5, abs=1e-6)
-    # the well 0.4 V under the source is forward: margin -0.1 V
-    waves = pair_waves(pmos_well=9.6)
+def pmos(values):
+    return {terminal: 10.0 - value for terminal, value in values.items()}
+
+
+# (kind, label, worse device's voltages, better device's, least margin, next margin)
+NFET_CASES = [
+    ("vgs", {"g": 5.0}, {"g": 4.8}, 0.5),
+    ("vgd", {"g": 0.0, "s": 2.0, "d": 10.0, "b": 1.0}, {"g": 0.0, "s": 2.0, "d": 9.8, "b": 1.0}, 0.5),
+    ("vds", {"s": 0.0, "d": 10.4, "g": 3.0, "b": 0.05}, {"s": 0.0, "d": 10.3, "g": 3.0, "b": 0.04}, 0.1),
+    ("body-source reverse", {"b": -5.2}, {"b": -5.0}, 0.3),
+    ("body-drain reverse", {"d": 9.9, "g": 4.0, "s": 4.0, "b": -0.3},
+     {"d": 9.7, "g": 4.0, "s": 4.0, "b": -0.3}, 0.3),
+    ("body-source forward", {"b": 0.2, "d": 1.0}, {"b": 0.1, "d": 1.0}, 0.1),
+    ("body-drain forward", {"b": 0.2, "s": 1.0}, {"b": 0.1, "s": 1.0}, 0.1),
+]
+CASES_BY_KIND = (
+    [("nfet",) + case for case in NFET_CASES]
+    + [("pfet", label, pmos(worse), pmos(better), margin) for label, worse, better, margin in NFET_CASES]
+    + [
+        ("mim", "mim", {"a": 0.0, "c": 4.6}, {"a": 4.4, "c": 0.0}, 0.4),
+        ("diode", "diode reverse", {"c": 4.6, "a": 0.0}, {"c": 4.4, "a": 0.0}, 0.4),
+        ("diode", "diode forward", {"a": 0.1}, {"a": -0.05}, 0.2),
+        ("well", "well reverse", {"c": 10.2, "a": 0.0}, {"c": 10.0, "a": 0.0}, 0.3),
+        ("well", "well forward", {"a": 0.1}, {"a": -0.05}, 0.2),
+    ]
+)
+
+
+@pytest.mark.parametrize("netlist", ["stress_devices.sp", "stress_devices_swapped.sp"])
+@pytest.mark.parametrize("worse", [1, 2])
+@pytest.mark.parametrize("kind, label, worse_values, better_values, margin", CASES_BY_KIND,
+                         ids=[f"{case[0]}-{case[1].replace(' ', '_')}" for case in CASES_BY_KIND])
+def test_known_answer(tmp_path, capsys, netlist, worse, kind, label, worse_values, better_values, margin):
+    better = 3 - worse
+    write_raw(tmp_path / "case.raw",
+              device_waves({(kind, worse): worse_values, (kind, better): better_values}))
+    code, out, err, figures = call(capsys, netlist, tmp_path / "case.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(margin, abs=1e-6)
+    name = label.replace("-", "_").replace(" ", "_")
+    assert figures[f"margin_{name}_v"] == pytest.approx(margin, abs=1e-6)
+    first = out.splitlines()[0]
+    ordinal = ["one", "two"][worse - 1]
+    assert f" {label} at 1.0000 ms " in first
+    assert f"{kind}_{ordinal} (" in first
+    assert figures["rated_devices"] == 10
+
+
+def test_terminal_voltages_listed(tmp_path, capsys):
+    write_raw(tmp_path / "a.raw", device_waves({("nfet", 2): NFET_CASES[1][1]}))
+    code, out, err, _ = call(capsys, "stress_devices_swapped.sp", tmp_path / "a.raw")
+    assert code == 0, err
+    first = out.splitlines()[0]
+    assert first.startswith("stress: +0.500 V vgd at 1.0000 ms xhvgm.mnfet_two (nfet_g5v0d10v5__model): ")
+    assert first.endswith("d xhvgm.nfet2_d 10.000 V g xhvgm.nfet2_g 0.000 V "
+                          "s xhvgm.nfet2_s 2.000 V b xhvgm.nfet2_b 1.000 V")
+
+
+def test_worst_listing_is_ordered(tmp_path, capsys):
+    write_raw(tmp_path / "b.raw", device_waves({("nfet", 1): {"g": 5.0}, ("well", 2): {"a": 0.1}}))
+    code, out, _, _ = call(capsys, "stress_devices.sp", tmp_path / "b.raw", "--worst", "3")
+    listing = [line for line in out.splitlines() if line.startswith("stress: ")]
+    assert code == 0 and len(listing) == 3
+    assert "well forward" in listing[0] and "xwell_two" in listing[0]
+    assert "vgs" in listing[1] and "xnfet_one" in listing[1]
+    assert listing[2].startswith("stress: +1.300 V")
+
+
+def test_binary_waveforms(tmp_path, capsys):
+    write_raw(tmp_path / "c.raw", device_waves({("pfet", 2): pmos({"b": -5.2})}), binary=True)
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "c.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
+    assert "body-source reverse" in out.splitlines()[0]
+
+
+def test_worst_time_is_found(tmp_path, capsys):
+    waves = device_waves({})
+    waves["v(xhvgm.nfet2_g)"] = [0.0, 1.0, 5.2]
     write_raw(tmp_path / "d.raw", waves)
-    _, figures = run("stress_swapped.sp", tmp_path / "d.raw")
-    assert figures["margin_v"] == pytest.approx(-0.1, abs=1e-6)
+    code, out, _, figures = call(capsys, "stress_devices.sp", tmp_path / "d.raw")
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
+    assert " vgs at 2.0000 ms xhvgm.xnfet_two " in out.splitlines()[0]
 
 
-def test_worst_in_both_orders(tmp_path):
-    # nmos gate at 5.3 V (margin 0.2 V) is worse than the pmos forward 0.5 V
-    write_raw(tmp_path / "e.raw", pair_waves(nmos_gate=5.3))
-    for netlist in ("stress_pair.sp", "stress_swapped.sp"):
-        result, figures = run(netlist, tmp_path / "e.raw")
-        assert figures["margin_v"] == pytest.approx(0.2, abs=1e-6)
-        assert "xdut.xmn" in result.stdout.splitlines()[0]
-    # and the pmos worse than the nmos
-    write_raw(tmp_path / "f.raw", pair_waves(nmos_gate=4.0, pmos_well=9.9))
-    for netlist in ("stress_pair.sp", "stress_swapped.sp"):
-        result, figures = run(netlist, tmp_path / "f.raw")
-        assert figures["margin_v"] == pytest.approx(0.2, abs=1e-6)
-        assert "xdut.xmp" in result.stdout.splitlines()[0]
+def test_run_from_zero(tmp_path, capsys):
+    # every node at 0 V at the start: each junction sits at zero bias there
+    waves = device_waves({})
+    for name in waves:
+        if name != "time":
+            waves[name][0] = 0.0
+    write_raw(tmp_path / "e.raw", waves)
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "e.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["margin_vgs_v"] == pytest.approx(5.5, abs=1e-6)
+    assert " at 0.0000 ms " in out.splitlines()[0]
 
 
-def test_worst_time_is_found(tmp_path):
-    waves = pair_waves()
-    waves["v(gn)"] = [0.0, 1.0, 5.0]
+# node mapping
+
+def ground_port_waves():
+    return {"time": [0.0, 2e-3], "v(low)": [3.0, 3.0], "v(high)": [3.5, 3.5],
+            "v(xhvgm.xcell.drain)": [3.0, 3.0], "v(xhvgm.xcell.well)": [2.0, 2.0], "v(vpwr)": [4.0, 4.0]}
+
+
+def test_port_named_like_ground(tmp_path, capsys):
+    # the port gnd of the cell carries low (3 V); read as ground it would give vgs 3.5 V
+    write_raw(tmp_path / "f.raw", ground_port_waves())
+    code, out, err, figures = call(capsys, "stress_ground_port.sp", tmp_path / "f.raw", "--worst", "14")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["margin_vgs_v"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["margin_vds_v"] == pytest.approx(9.5, abs=1e-6)
+    assert figures["margin_body_source_reverse_v"] == pytest.approx(4.5, abs=1e-6)
+    assert "xhvgm.xcell.xn (nfet_g5v0d10v5): d xhvgm.xcell.drain 3.000 V g high 3.500 V s low 3.000 V" in out
+    assert "xhvgm.xcell.xp (pfet_g5v0d10v5): d xhvgm.xcell.drain 3.000 V g high 3.500 V s vpwr 4.000 V" in out
+
+
+def test_global_node_missing_fails(tmp_path, capsys):
+    waves = ground_port_waves()
+    del waves["v(vpwr)"]
     write_raw(tmp_path / "g.raw", waves)
-    result, figures = run("stress_pair.sp", tmp_path / "g.raw")
-    assert figures["margin_vgs_v"] == pytest.approx(0.5, abs=1e-6)
-    assert any("vgs" in line and "2.000 ms" in line for line in result.stdout.splitlines())
+    code, out, err, _ = call(capsys, "stress_ground_port.sp", tmp_path / "g.raw")
+    assert code != 0 and "margin_v" not in out
+    assert "node vpwr is not in the waveforms" in err
 
 
-def test_well_junctions(tmp_path):
-    waves = {"time": [0.0, 1.0], "v(pwell)": [-6.0, -6.0], "v(dnw)": [0.0, 0.5]}
+def test_includes_followed_and_kit_files_skipped(tmp_path, capsys):
+    waves = {"time": [0.0, 2e-3]}
+    for index, value in enumerate([1.0, 2.0, 0.0, -1.0]):
+        waves[f"v(xhvgm.n{index + 1})"] = [value, value]
     write_raw(tmp_path / "h.raw", waves)
-    _, figures = run("stress_wells.sp", tmp_path / "h.raw")
-    # p-well 6.5 V under its deep n-well: 4.0 V of 10.5 V left
-    assert figures["margin_reverse_v"] == pytest.approx(4.0, abs=1e-6)
-    waves["v(dnw)"] = [-6.4, -6.4]
+    code, out, err, figures = call(capsys, "stress_include.sp", tmp_path / "h.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(1.3, abs=1e-6)
+    assert figures["rated_devices"] == 1
+
+
+def test_raw_named_by_the_deck(tmp_path):
+    # the waveforms default to the file that the deck writes, beside the deck
+    for name in ("stress_include.sp", "stress_cells.spice"):
+        shutil.copy(os.path.join(CASES, name), tmp_path / name)
+    waves = {"time": [0.0, 2e-3]}
+    for index, value in enumerate([1.0, 2.0, 0.0, -1.0]):
+        waves[f"xhvgm.n{index + 1}"] = [value, value]
+    write_raw(tmp_path / "stress_include.raw", waves, binary=True)
+    result = subprocess.run([sys.executable, SCRIPT, "--netlist", str(tmp_path / "stress_include.sp")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["margin_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_signoff_run_folder(tmp_path):
+    # signoff runs the script with no options in the run folder
+    shutil.copy(os.path.join(CASES, "stress_include.sp"), tmp_path / "run.sp")
+    shutil.copy(os.path.join(CASES, "stress_cells.spice"), tmp_path / "stress_cells.spice")
+    waves = {"time": [0.0, 2e-3]}
+    for index, value in enumerate([1.0, 2.0, 0.0, -1.0]):
+        waves[f"v(xhvgm.n{index + 1})"] = [value, value]
+    write_raw(tmp_path / "stress_include.raw", waves, binary=True)
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                            env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["margin_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_bench_parts_are_not_rated(tmp_path, capsys):
+    waves = {"time": [0.0, 2e-3], "v(select)": [0.0, 0.0], "v(xlogic.n2)": [0.0, 0.0], "v(vddl)": [0.0, 0.0]}
+    for index, value in enumerate([1.0, 2.0, 0.0, -1.0]):
+        waves[f"v(xhvgm.n{index + 1})"] = [value, value]
     write_raw(tmp_path / "i.raw", waves)
-    _, figures = run("stress_wells.sp", tmp_path / "i.raw")
-    # deep n-well under the substrate and p-well over it: both forward
-    assert figures["margin_v"] == pytest.approx(0.3 - 6.4, abs=1e-6)
+    code, out, err, figures = call(capsys, "stress_bench.sp", tmp_path / "i.raw")
+    assert code == 0, err
+    # the bench's own kit device is rated too: its body and source sit at 0 V
+    assert figures["rated_devices"] == 2
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
 
 
-def test_missing_waveforms_fail(tmp_path):
-    result, figures = run("stress_pair.sp", tmp_path / "none.raw")
+# what cannot be rated
+
+def quiet_waves():
+    waves = {"time": [0.0, 1e-3, 2e-3]}
+    for index, value in enumerate([1.0, 2.0, 0.0, -1.0]):
+        waves[f"v(xhvgm.n{index + 1})"] = [value] * 3
+    return waves
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("stress_count_x.sp", "3 terminals for sky130_fd_pr__nfet_g5v0d10v5, which has 4"),
+    ("stress_count_m.sp", "5 terminals for sky130_fd_pr__nfet_g5v0d10v5__model, which has 4"),
+    ("stress_count_c.sp", "3 terminals for sky130_fd_pr__cap_mim_m3_1, which has 2"),
+    ("stress_count_d.sp", "1 terminals for sky130_fd_pr__diode_pw2nd_11v0__no_rs, which has 2"),
+    ("stress_count_cell.sp", "xhvgm.xbad: 2 nodes for pair with 3 ports"),
+    ("stress_primitive_d.sp", "xhvgm.dbad: primitive d element"),
+    ("stress_primitive_m.sp", "xhvgm.mbad: primitive m element"),
+    ("stress_primitive_r.sp", "xhvgm.rbad: primitive r element"),
+    ("stress_source.sp", "xhvgm.vbad: a v element"),
+    ("stress_controlled.sp", "xhvgm.bbad: a b element"),
+    ("stress_xspice.sp", "xhvgm.abad: a a element"),
+    ("stress_unknown_model.sp", "no rating known for sky130_fd_pr__nokit"),
+    ("stress_unknown_cell.sp", "no subcircuit or kit device named missing_cell"),
+    ("stress_no_tran.sp", "no transient analysis"),
+    ("stress_no_macro.sp", "no instance of hvgm"),
+    ("stress_missing_include.sp", "stress_no_such_cells.spice"),
+    ("no_such_netlist.sp", "cannot read netlist"),
+])
+def test_netlist_faults_fail(tmp_path, netlist, message):
+    write_raw(tmp_path / "j.raw", quiet_waves())
+    result, figures = run(netlist, tmp_path / "j.raw")
     assert result.returncode != 0
     assert "margin_v" not in figures
+    assert message in result.stderr
+
+
+def test_quiet_case_passes(tmp_path):
+    # the same waveforms pass on a netlist with no fault, so the faults above are what fails
+    write_raw(tmp_path / "k.raw", quiet_waves())
+    result, figures = run("stress_include.sp", tmp_path / "k.raw")
+    assert result.returncode == 0, result.stderr
+    assert figures["margin_v"] == pytest.approx(1.3, abs=1e-6)
 
 
 def test_missing_node_fails(tmp_path):
-    waves = pair_waves()
-    del waves["v(wp)"]
-    write_raw(tmp_path / "j.raw", waves)
-    result, figures = run("stress_pair.sp", tmp_path / "j.raw")
-    assert result.returncode != 0
-    assert "wp" in result.stderr
+    waves = device_waves({})
+    del waves["v(xhvgm.well2_c)"]
+    write_raw(tmp_path / "l.raw", waves)
+    result, figures = run("stress_devices_swapped.sp", tmp_path / "l.raw")
+    assert result.returncode != 0 and "margin_v" not in figures
+    assert "xhvgm.dwell_two: node xhvgm.well2_c is not in the waveforms" in result.stderr
 
 
-def test_garbled_waveforms_fail(tmp_path):
-    write_raw(tmp_path / "k.raw", pair_waves())
-    text = (tmp_path / "k.raw").read_text().replace("8.000000000000e+00", "8.0x", 1)
-    (tmp_path / "k.raw").write_text(text)
-    result, _ = run("stress_pair.sp", tmp_path / "k.raw")
-    assert result.returncode != 0
-    write_raw(tmp_path / "l.raw", pair_waves(), binary=True)
-    data = (tmp_path / "l.raw").read_bytes()
-    (tmp_path / "l.raw").write_bytes(data[:-20])
-    result, _ = run("stress_pair.sp", tmp_path / "l.raw")
-    assert result.returncode != 0
+def test_short_waveforms_fail(tmp_path):
+    waves = device_waves({})
+    waves["time"] = [0.0, 1e-3, 1.99e-3]
+    write_raw(tmp_path / "m.raw", waves, binary=True)
+    result, figures = run("stress_devices.sp", tmp_path / "m.raw")
+    assert result.returncode != 0 and "margin_v" not in figures
+    assert "short of the 2 ms stop time" in result.stderr
 
 
-def test_unknown_cell_fails(tmp_path):
-    write_raw(tmp_path / "m.raw", pair_waves())
-    result, _ = run("stress_unknown_cell.sp", tmp_path / "m.raw")
-    assert result.returncode != 0
-    assert "missing_cell" in result.stderr
+def test_missing_waveforms_fail(tmp_path):
+    result, figures = run("stress_devices.sp", tmp_path / "none.raw")
+    assert result.returncode != 0 and "margin_v" not in figures
+    assert "cannot read waveforms" in result.stderr
+
+
+def test_deck_without_write_needs_raw(tmp_path):
+    result, figures = run("stress_devices.sp", None)
+    assert result.returncode != 0 and "margin_v" not in figures
+    assert "--raw" in result.stderr
+
+
+@pytest.mark.parametrize("fault", ["value", "index", "count", "cut", "nan", "plot"])
+def test_garbled_waveforms_fail(tmp_path, fault):
+    waves = device_waves({})
+    if fault == "nan":
+        waves["v(xhvgm.mim1_a)"][1] = math.nan
+    binary = fault in ("cut", "nan")
+    write_raw(tmp_path / "n.raw", waves, binary=binary)
+    data = (tmp_path / "n.raw").read_bytes()
+    if fault == "value":
+        data = data.replace(b"-1.000000000000e+00", b"-1.0000x0000000e+00", 1)
+    elif fault == "index":
+        data = data.replace(b"\n 1\t", b"\n 7\t", 1)
+    elif fault == "count":
+        data = data.replace(b"No. Variables:", b"No. Varables:", 1)
+    elif fault == "cut":
+        data = data[:-20]
+    elif fault == "plot":
+        data = data.replace(b"Transient Analysis", b"Operating Point", 1)
+    (tmp_path / "n.raw").write_bytes(data)
+    result, figures = run("stress_devices.sp", tmp_path / "n.raw")
+    assert result.returncode != 0, fault
+    assert "margin_v" not in figures
 
 
 def test_unbalanced_quote_fails():
@@ -179,7 +379,9 @@ def test_unbalanced_quote_fails():
         stress.tokenize("xm1 a b c d model w='1")
 
 
-def test_missing_netlist_fails(tmp_path):
-    write_raw(tmp_path / "n.raw", pair_waves())
-    result, _ = run("no_such_netlist.sp", tmp_path / "n.raw")
-    assert result.returncode != 0
+def test_spice_numbers():
+    assert stress.spice_number("45m") == pytest.approx(45e-3)
+    assert stress.spice_number("2meg") == pytest.approx(2e6)
+    assert stress.spice_number("1.5us") == pytest.approx(1.5e-6)
+    assert stress.spice_number("3") == pytest.approx(3.0)
+    assert stress.spice_number("{tstop}") is None

@@ -1,3 +1,8 @@
 an instance of a cell that is not defined
-xdut a b missing_cell
+.subckt hvgm vdd vss
+xgood n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+xbad n1 n2 missing_cell
+.ends
+xhvgm vdd 0 hvgm
+.tran 1u 2m
 .end

@@ -1,0 +1,12 @@
+a cell instance with one node too few
+.subckt hvgm vdd vss
+xgood n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+xbad n1 n2 pair
+.ends
+.subckt pair a b c
+xn a b c c sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+.ends
+xhvgm vdd 0 hvgm
+vvdd vdd 0 3.3
+.tran 1u 2m
+.end

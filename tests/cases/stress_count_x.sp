@@ -1,0 +1,9 @@
+an nfet instance with three terminals
+.subckt hvgm vdd vss
+xgood n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+xbad n1 n2 n3 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+.ends
+xhvgm vdd 0 hvgm
+vvdd vdd 0 3.3
+.tran 1u 2m
+.end

@@ -1,0 +1,7 @@
+a deck with no transient analysis
+.subckt hvgm vdd vss
+xgood n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+.ends
+xhvgm vdd 0 hvgm
+.op
+.end

@@ -1,0 +1,10 @@
+an xspice gate inside the macro
+.subckt hvgm vdd vss
+xgood n1 n2 n3 n4 sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
+abad n1 n2 plain
+.model plain d_inverter
+.ends
+xhvgm vdd 0 hvgm
+vvdd vdd 0 3.3
+.tran 1u 2m
+.end
