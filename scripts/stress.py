@@ -286,7 +286,6 @@ def raw_name(netlist):
 
 
 def resolve(node, prefix, mapping, global_nodes):
-    # ports first, so a port named like a ground still reaches its own net
     if node in mapping:
         return mapping[node]
     if node in GROUNDS:
@@ -343,6 +342,11 @@ def flatten(netlist, macros):
                     if len(sub["ports"]) != len(full):
                         raise StressError(
                             f"{path}: {len(full)} nodes for {model} with {len(sub['ports'])} ports")
+                    grounded = GROUNDS.intersection(sub["ports"])
+                    if grounded:
+                        raise StressError(
+                            f"{path}: port {grounded.pop()} of {model} is a ground name, "
+                            "which ngspice ties to ground and not to the node it is given")
                     entering = inside or model in macros
                     if model in macros:
                         macro_instances.append(path)

@@ -198,15 +198,16 @@ def test_run_from_zero(tmp_path, capsys):
 
 # node mapping
 
-def ground_port_waves():
+def mapping_waves():
     return {"time": [0.0, 2e-3], "v(low)": [3.0, 3.0], "v(high)": [3.5, 3.5],
-            "v(xhvgm.xcell.drain)": [3.0, 3.0], "v(xhvgm.xcell.well)": [2.0, 2.0], "v(vpwr)": [4.0, 4.0]}
+            "v(xhvgm.xcell.drain)": [3.0, 3.0], "v(xhvgm.xcell.well)": [2.0, 2.0], "v(vpwr)": [4.0, 4.0],
+            "v(spare)": [7.0, 7.0]}
 
 
-def test_port_named_like_ground(tmp_path, capsys):
-    # the port gnd of the cell carries low (3 V); read as ground it would give vgs 3.5 V
-    write_raw(tmp_path / "f.raw", ground_port_waves())
-    code, out, err, figures = call(capsys, "stress_ground_port.sp", tmp_path / "f.raw", "--worst", "14")
+def test_ports_and_globals_mapped(tmp_path, capsys):
+    # the port common of the cell carries low (3 V); read as a local node or ground it would not
+    write_raw(tmp_path / "f.raw", mapping_waves())
+    code, out, err, figures = call(capsys, "stress_mapping.sp", tmp_path / "f.raw", "--worst", "14")
     assert code == 0, err
     assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["margin_vgs_v"] == pytest.approx(5.0, abs=1e-6)
@@ -217,10 +218,10 @@ def test_port_named_like_ground(tmp_path, capsys):
 
 
 def test_global_node_missing_fails(tmp_path, capsys):
-    waves = ground_port_waves()
+    waves = mapping_waves()
     del waves["v(vpwr)"]
     write_raw(tmp_path / "g.raw", waves)
-    code, out, err, _ = call(capsys, "stress_ground_port.sp", tmp_path / "g.raw")
+    code, out, err, _ = call(capsys, "stress_mapping.sp", tmp_path / "g.raw")
     assert code != 0 and "margin_v" not in out
     assert "node vpwr is not in the waveforms" in err
 
@@ -299,6 +300,7 @@ def quiet_waves():
     ("stress_xspice.sp", "xhvgm.abad: a a element"),
     ("stress_unknown_model.sp", "no rating known for sky130_fd_pr__nokit"),
     ("stress_unknown_cell.sp", "no subcircuit or kit device named missing_cell"),
+    ("stress_ground_port.sp", "xhvgm.xcell: port gnd of cell is a ground name"),
     ("stress_no_tran.sp", "no transient analysis"),
     ("stress_no_macro.sp", "no instance of hvgm"),
     ("stress_missing_include.sp", "stress_no_such_cells.spice"),

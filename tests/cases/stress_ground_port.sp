@@ -1,8 +1,6 @@
-a cell whose port is named like a ground, under a global supply
-.global vpwr
+a cell whose port is named like a ground, which ngspice ties to ground
 .subckt cell gnd gate
 xn drain gate gnd well sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1
-xp drain gate vpwr vpwr sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=1
 .ends
 .subckt hvgm source gate
 xcell source gate cell
