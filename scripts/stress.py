@@ -221,7 +221,7 @@ def parse_netlist(paths):
             in_control = False
             continue
         if in_control:
-            control.append(lower)
+            control.append(line)
             continue
         if keyword == ".subckt":
             if current is not None:
@@ -255,7 +255,7 @@ def parse_netlist(paths):
         (current["body"] if current is not None else top).append(lower)
     if current is not None:
         raise StressError(f"subcircuit {current['name']} has no .ends")
-    analyses += [line for line in control if line.split()[0] == "tran"]
+    analyses += [line.lower() for line in control if line.split()[0].lower() == "tran"]
     return {"top": top, "subcircuits": subcircuits, "globals": global_nodes,
             "control": control, "analyses": analyses}
 
@@ -279,7 +279,7 @@ def stop_time(netlist):
 
 def raw_name(netlist):
     names = {line.split()[1] for line in netlist["control"]
-             if line.split()[0] == "write" and len(line.split()) > 1}
+             if line.split()[0].lower() == "write" and len(line.split()) > 1}
     if len(names) != 1:
         raise StressError("the deck does not write exactly one raw file; name it with --raw")
     return names.pop()
@@ -314,14 +314,14 @@ def flatten(netlist, macros):
     devices = []
     macro_instances = []
 
-    def add(path, letter, model, nodes, full):
+    def add(path, letter, model, full):
         key = (letter, model)
         if key not in KIT_DEVICES:
             raise StressError(f"{path}: no rating known for {model} as a {letter} element")
         kind, terminals = KIT_DEVICES[key]
-        if len(nodes) != len(terminals):
+        if len(full) != len(terminals):
             raise StressError(
-                f"{path}: {len(nodes)} terminals for {model}, which has {len(terminals)}")
+                f"{path}: {len(full)} terminals for {model}, which has {len(terminals)}")
         devices.append((path, model, kind, terminals, full))
 
     def walk(lines, prefix, mapping, inside, depth):
@@ -352,7 +352,7 @@ def flatten(netlist, macros):
                         macro_instances.append(path)
                     walk(sub["body"], path + ".", dict(zip(sub["ports"], full)), entering, depth + 1)
                 elif model.startswith(KIT):
-                    add(path, letter, model, nodes, full)
+                    add(path, letter, model, full)
                 else:
                     raise StressError(f"{path}: no subcircuit or kit device named {model}")
                 continue
@@ -369,13 +369,13 @@ def flatten(netlist, macros):
                     index, model = found
                     nodes = fields[1:index]
                     full = [resolve(node, prefix, mapping, global_nodes) for node in nodes]
-                    add(path, letter, model, nodes, full)
+                    add(path, letter, model, full)
                     continue
                 if not inside or (letter in "rc" and parasitic(fields)):
                     continue
-                raise StressError(f"{path}: primitive {letter} element with no kit model inside the IP")
+                raise StressError(f"{path}: primitive '{letter}' element with no kit model inside the IP")
             if inside:
-                raise StressError(f"{path}: a {letter} element cannot be rated and has no place inside the IP")
+                raise StressError(f"{path}: an element of kind '{letter}' cannot be rated and has no place inside the IP")
 
     walk(netlist["top"], "", {}, False, 0)
     if not macro_instances:

@@ -213,6 +213,7 @@ def test_ports_and_globals_mapped(tmp_path, capsys):
     assert figures["margin_vgs_v"] == pytest.approx(5.0, abs=1e-6)
     assert figures["margin_vds_v"] == pytest.approx(9.5, abs=1e-6)
     assert figures["margin_body_source_reverse_v"] == pytest.approx(4.5, abs=1e-6)
+    assert figures["margin_well_reverse_v"] == pytest.approx(8.5, abs=1e-6)
     assert "xhvgm.xcell.xn (nfet_g5v0d10v5): d xhvgm.xcell.drain 3.000 V g high 3.500 V s low 3.000 V" in out
     assert "xhvgm.xcell.xp (pfet_g5v0d10v5): d xhvgm.xcell.drain 3.000 V g high 3.500 V s vpwr 4.000 V" in out
 
@@ -292,12 +293,12 @@ def quiet_waves():
     ("stress_count_c.sp", "3 terminals for sky130_fd_pr__cap_mim_m3_1, which has 2"),
     ("stress_count_d.sp", "1 terminals for sky130_fd_pr__diode_pw2nd_11v0__no_rs, which has 2"),
     ("stress_count_cell.sp", "xhvgm.xbad: 2 nodes for pair with 3 ports"),
-    ("stress_primitive_d.sp", "xhvgm.dbad: primitive d element"),
-    ("stress_primitive_m.sp", "xhvgm.mbad: primitive m element"),
-    ("stress_primitive_r.sp", "xhvgm.rbad: primitive r element"),
-    ("stress_source.sp", "xhvgm.vbad: a v element"),
-    ("stress_controlled.sp", "xhvgm.bbad: a b element"),
-    ("stress_xspice.sp", "xhvgm.abad: a a element"),
+    ("stress_primitive_d.sp", "xhvgm.dbad: primitive 'd' element"),
+    ("stress_primitive_m.sp", "xhvgm.mbad: primitive 'm' element"),
+    ("stress_primitive_r.sp", "xhvgm.rbad: primitive 'r' element"),
+    ("stress_source.sp", "xhvgm.vbad: an element of kind 'v'"),
+    ("stress_controlled.sp", "xhvgm.bbad: an element of kind 'b'"),
+    ("stress_xspice.sp", "xhvgm.abad: an element of kind 'a'"),
     ("stress_unknown_model.sp", "no rating known for sky130_fd_pr__nokit"),
     ("stress_unknown_cell.sp", "no subcircuit or kit device named missing_cell"),
     ("stress_ground_port.sp", "xhvgm.xcell: port gnd of cell is a ground name"),
