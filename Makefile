@@ -8,7 +8,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sequencer.sv
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all netlists rtl test clean crossed
+.PHONY: all netlists rtl test clean crossed clockstop
 
 all: netlists rtl
 	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
@@ -56,4 +56,13 @@ build/crossed/%: netlists rtl
 	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner > $@.$$corner.log 2>&1 \
 	    || echo "$* $$corner: signoff sim failed" >> $@; \
 	  grep -h " $$corner: " $@.$$corner.log >> $@ || echo "$* $$corner: no figures" >> $@; \
+	done
+
+# clock stopped with both pairs held, outside CI
+clockstop: netlists rtl
+	@mkdir -p build/clockstop
+	@for corner in ss_hot ff_hot; do \
+	  $(SIGNOFF) sim sweeps/clockstop.toml clockstop --corner $$corner > build/clockstop/$$corner.log 2>&1 \
+	    || echo "clockstop $$corner: signoff sim failed"; \
+	  grep -h " $$corner: " build/clockstop/$$corner.log || echo "clockstop $$corner: no figures"; \
 	done

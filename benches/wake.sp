@@ -19,7 +19,7 @@ vnb negative_b_source 0 {vddl}
 .control
 save all
 run
-write stress.raw
+write wake.raw
 
 * the sequencer must have raised run, or the co-simulation did not load
 meas tran run_rise when v(run)=0.9 rise=1

@@ -100,6 +100,13 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def time_argument(text):
+    value = spice_number(text)
+    if value is None:
+        raise argparse.ArgumentTypeError(f"not a time: {text}")
+    return value
+
+
 def tokenize(line):
     """Split a SPICE line on blanks, keeping quoted and braced values whole."""
     tokens, current, depth, quote = [], "", 0, None
@@ -469,8 +476,9 @@ def time_axis(variables, table, stop):
     return times
 
 
-def margins(devices, variables, table):
-    """Every (margin, device, label, row) in order of margin, least first."""
+def margins(devices, variables, table, after=None):
+    """Every (margin, device, label, row) in order of margin, least first, and the
+    first row at or after the row `after` at which any rating is exceeded (None)."""
     columns = node_columns(variables)
     points, count = table.shape
     ground = count
@@ -508,6 +516,7 @@ def margins(devices, variables, table):
     largest = max(indices.size for _, indices in groups.values())
     rows = max(64, (1 << 23) // max(largest, count))
     block = numpy.zeros((min(rows, points), count + 1))
+    first = None
     for start in range(0, points, rows):
         stop = min(start + rows, points)
         span = stop - start
@@ -517,8 +526,13 @@ def margins(devices, variables, table):
             raise StressError(f"waveforms hold a value that is not a number near point {start}")
         for kind, (members, indices) in groups.items():
             terminals = [view[:, indices[:, k]] for k in range(indices.shape[1])]
-            for label, function, _ in CHECKS[kind]:
+            for label, function, limit in CHECKS[kind]:
                 stress = function(*terminals)
+                if after is not None and stop > after:
+                    over = numpy.any(stress[max(after - start, 0):] > limit, axis=1)
+                    if numpy.any(over):
+                        row = max(after, start) + int(numpy.argmax(over))
+                        first = row if first is None else min(first, row)
                 rows_at = numpy.argmax(stress, axis=0)
                 peak = stress[rows_at, numpy.arange(len(members))]
                 best, where = worst[kind, label]
@@ -534,7 +548,7 @@ def margins(devices, variables, table):
                 results.append((limit - float(best[position]), device, label,
                                 int(where[position]), indices[position]))
     results.sort(key=lambda row: row[0])
-    return results
+    return results, first
 
 
 def describe(row, table, times):
@@ -556,6 +570,8 @@ def main(argv=None):
     parser.add_argument("--macro", nargs="+", default=["hvgm"],
                         help="subcircuits that hold the IP")
     parser.add_argument("--worst", type=int, default=8, help="rows of the least margins to list")
+    parser.add_argument("--after", type=time_argument,
+                        help="also give the time from this instant (s) to the first exceeded rating")
     arguments = parser.parse_args(argv)
     try:
         netlist = parse_netlist(arguments.netlist)
@@ -566,7 +582,12 @@ def main(argv=None):
             raw = os.path.join(os.path.dirname(arguments.netlist[0]), raw_name(netlist))
         variables, table = read_raw(raw)
         times = time_axis(variables, table, stop)
-        results = margins(devices, variables, table)
+        after = None
+        if arguments.after is not None:
+            if not 0 <= arguments.after < times[-1]:
+                raise StressError(f"--after {arguments.after} s lies outside the run")
+            after = int(numpy.searchsorted(times, arguments.after))
+        results, first = margins(devices, variables, table, after)
         listing = [describe(row, table, times) for row in results[: arguments.worst]]
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
@@ -577,6 +598,11 @@ def main(argv=None):
         least = min(row[0] for row in results if row[2] == label)
         print(f"margin_{label.replace('-', '_').replace(' ', '_')}_v = {least:.4f}")
     print(f"rated_devices = {len({row[1][0] for row in results})}")
+    if after is not None:
+        if first is None:
+            print(f"no_violation_for_ms = {(times[-1] - arguments.after) * 1e3:.4f}")
+        else:
+            print(f"first_violation_after_ms = {(times[first] - arguments.after) * 1e3:.4f}")
     print(f"margin_v = {results[0][0]:.4f}")
     return 0
 

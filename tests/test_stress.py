@@ -388,3 +388,56 @@ def test_spice_numbers():
     assert stress.spice_number("1.5us") == pytest.approx(1.5e-6)
     assert stress.spice_number("3") == pytest.approx(3.0)
     assert stress.spice_number("{tstop}") is None
+
+
+# first exceeded rating after an instant (the clock-stop measurement)
+
+def stop_waves(first, second):
+    """Device one exceeds vgs at first ms, device two at second ms (None: never)."""
+    waves = device_waves({})
+    waves["time"] = [0.0, 1e-3, 2e-3, 2.5e-3]
+    for number, at in ((1, first), (2, second)):
+        waves[f"v(xhvgm.nfet{number}_g)"] = [
+            5.6 if at is not None and time >= at * 1e-3 else 0.0 for time in waves["time"]]
+        for name in list(waves):
+            if name.startswith(f"v(xhvgm.") and len(waves[name]) == 3:
+                waves[name] = waves[name] + [waves[name][-1]]
+    return waves
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.5), (2.5, 1.0)])
+def test_first_violation_after(tmp_path, capsys, first, second):
+    write_raw(tmp_path / "f.raw", stop_waves(first, second))
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "f.raw", "--after", "0.5m")
+    assert code == 0, err
+    assert figures["first_violation_after_ms"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["margin_v"] == pytest.approx(-0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.5), (2.5, 1.0)])
+def test_violation_before_the_instant_is_not_counted(tmp_path, capsys, first, second):
+    waves = stop_waves(first, second)
+    for number in (1, 2):
+        gate = waves[f"v(xhvgm.nfet{number}_g)"]
+        waves[f"v(xhvgm.nfet{number}_g)"] = [5.6 if index == 1 and value else (
+            0.0 if index == 2 else value) for index, value in enumerate(gate)]
+    write_raw(tmp_path / "g.raw", waves)
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "g.raw", "--after", "1.5m")
+    assert code == 0, err
+    assert figures["first_violation_after_ms"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_no_violation_after(tmp_path, capsys):
+    write_raw(tmp_path / "h.raw", stop_waves(None, None))
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "h.raw", "--after", "1m")
+    assert code == 0, err
+    assert figures["no_violation_for_ms"] == pytest.approx(1.5, abs=1e-9)
+    assert "first_violation_after_ms" not in figures
+
+
+@pytest.mark.parametrize("after", ["soon", "3m", "-1m"])
+def test_bad_instant_fails(tmp_path, after):
+    write_raw(tmp_path / "i.raw", stop_waves(1.0, None))
+    result, figures = run("stress_devices.sp", tmp_path / "i.raw", "--after", after)
+    assert result.returncode == 2
+    assert "margin_v" not in figures
