@@ -46,9 +46,10 @@ if cross_b > cross
 end
 let t90_ms = (cross - t_enable) * 1e3
 
-* Either pair still moving by more than 10 mV/ms (0.07 % of 14 V) over the last
-* millisecond would move its final level, and so the 90 % crossing, by more than the
-* figure's resolution, so no t90 is given then.
+* The electrodes settle last through the limiter, whose time constant at 5 kHz is
+* about C_E / (f C_P) = 2 ms, and the pump behind it. A pair still moving by more
+* than 30 mV/ms over the last millisecond can move its final level by more than
+* 0.15 V (1 % of the level) in the following 5 ms, so no t90 is given then.
 let slope_a = abs(final_a - before_a) * 1e3
 let slope_b = abs(final_b - before_b) * 1e3
 let slope_mv_per_ms = slope_a
@@ -57,10 +58,10 @@ if slope_b > slope_mv_per_ms
 end
 echo "final_diff_v = $&final"
 echo "final_slope_mv_per_ms = $&slope_mv_per_ms"
-if slope_mv_per_ms le 10
+if slope_mv_per_ms le 30
   echo "t90_ms = $&t90_ms"
 else
-  echo "wake: a pair still rises by more than 10 mV/ms at the end, so no t90 is given"
+  echo "wake: a pair still moves by more than 30 mV/ms at the end, so no t90 is given"
 end
 .endc
 .end

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by hand calculation from the
 kit's model cards, and again later from the plan and the specification alone.
 Each row is a failing case that the review showed, with its fix and the bench,
 row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
-from the second.
+from the second, and rows 14 to 26 from the review of the first cut, which read
+its netlists, benches, stress script and sequencer and ran them at tt.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +98,9 @@ from the second.
      - A latch run started from settled initial conditions reports its own start,
        and a window of 2 ms cannot see a slow fall.
      - high
-     - The latch bench starts with the electrodes released and ramps them under
-       the sequencer. A held differential is given only if no electrode falls by
-       more than 1 mV over the window, so the figure is a lower bound.
+     - The latch bench starts every electrode below its settled level, so it
+       charges toward it, and gives a held differential only if no electrode falls
+       by more than 1 mV over the window. The figure is then a lower bound.
      - latch (drift_mv)
    * - 12
      - Reset during a hold stops the clocks that the release path needs, so the
