@@ -105,7 +105,7 @@ that every edge sets off.
 | vdd, vss | supply | 3.3 V, 0 V | analog supply and pump input |
 | vddl | supply | 1.8 V | sequencer and the input shifters |
 | clock | in | vddl | pump and sequencer clock: 2 kHz to hold, 5 kHz to wake and actuate |
-| reset_n | in | vddl | synchronous reset, active low |
+| reset_n | in | vddl | reset, active low; a pulse of any width runs the whole reset sequence |
 | enable | in | vddl | high runs the pump; low releases both pairs, then stops it |
 | target_a[1:0], target_b[1:0] | in | vddl | positive level: 0 released, 1 to 3 for tap_p1 to tap_p3 |
 | negative_a, negative_b | in | vddl | negative electrode at tap_n2 (1) or ground (0) |
@@ -120,12 +120,30 @@ thermometer select, so selecting tap_p3 closes the cells of all three taps. A lo
 target is reached by a release and a new ramp. Release and any select, and ground and
 negative, are never asserted together, and at least one whole clock cycle with
 neither lies between them. The negative side of a pair moves to tap_n2 at least two
-cycles before its first positive step.
+cycles before its first positive step. A request withdrawn before its switch closes
+closes nothing: the sequencer looks at the request again in the empty cycle before
+every select and every negative switch.
 
-Reset opens every electrode switch and stops the pump. On leaving reset the sequencer
-raises run and releases both pairs with the clock running, whatever enable is, before
-it selects any tap or stops. Enable low releases both pairs the same way and then
-lowers run.
+The target and negative inputs pass through two-flop synchronisers. A two-bit target
+is taken only once two synchronised samples agree, so a change skewed across a clock
+edge can never read as a value that was not asked for. A change of target therefore
+acts 4 clock cycles after it is applied (5 if its bits straddle an edge), and a change
+of negative or enable 2 cycles after. dwell and release_time are read directly and
+must be static while a pair moves.
+
+Ground closes only once tap_n1 has recovered from the last negative switch of either
+pair (8 cycles), because the gate of S0 is referenced to tap_n1, which droops when a
+discharged electrode joins tap_n2. After run rises, no switch moves toward the pump
+for 16 cycles, so the pump has recharged before the first negative switch and select.
+
+Reset is active low and sampled on the clock. A low level is caught by a flop at once,
+so even a pulse shorter than a clock period runs the whole sequence. From the first
+clock edge in reset every output is known: every select and negative switch opens and
+run rises, so the clock runs. After an empty cycle both pairs are released and
+grounded with the clock running, and only then is run lowered, while reset is still
+held. If reset has already been released by then and enable is high, the pump keeps
+running and the pairs follow their targets again. Enable low releases and grounds
+both pairs in the same way and then lowers run.
 
 ## Sign-off and build
 
