@@ -1,4 +1,5 @@
 negpeak: muxn pad current, ground to negative and back, against a charged pump
+.include $ROOT/spice/wells.spice
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/pump_neg.spice
 .include $ROOT/spice/muxn.spice
@@ -46,7 +47,7 @@ run
 let pad_ua = abs(i(vpad)) * 1e6
 meas tran peak_to_negative max pad_ua from=980u to=4000u
 meas tran peak_to_ground max pad_ua from=4000u to=4500u
-meas tran bound find pad_ua at=1003u
+meas tran bound find pad_ua at=1050u
 
 * first time within 90 % of tap_n2 while negative is held, the whole hold if never
 let settle_error = v(electrode) - 0.9 * v(tap_n2)

@@ -18,7 +18,7 @@ L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=cathode dir=inout}
 T {cathode} 55 -6 0 1 0.15 0.15 {}
 L 4 60 20 80 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
-T {vss} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=well dir=inout}
+T {well} 55 14 0 1 0.15 0.15 {}
 T {@symname} -55 -65 0 0 0.2 0.2 {}
 T {@name} -55 45 0 0 0.2 0.2 {}

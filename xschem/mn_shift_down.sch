@@ -92,14 +92,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -50 340 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=
 C {devices/lab_pin.sym} -50 310 0 1 {name=l_c2_p lab=outb}
 C {devices/lab_pin.sym} -50 370 0 1 {name=l_c2_m lab=low}
 T {as C1} -10 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 200 340 0 0 {name=D1 model=diode_pw2nd_11v0 area=160 perim="52 rs_int=0" spiceprefix=X}
-C {devices/lab_pin.sym} 200 370 0 1 {name=l_d1_a lab=low}
-C {devices/lab_pin.sym} 200 310 0 1 {name=l_d1_c lab=vss}
-T {p-well at low over deep n-well, 16 x 10 um, kit 11 V p-well junction, no series resistance because the kit value stalls the solver} 240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 450 340 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=224 perim=60 spiceprefix=X}
-C {devices/lab_pin.sym} 450 370 0 1 {name=l_d2_a lab=vss}
-C {devices/lab_pin.sym} 450 310 0 1 {name=l_d2_c lab=vss}
-T {deep n-well at vss, 16 x 14 um} 490 290 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -200 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -600 -170 0 0 {name=p2 lab=inb}
 C {devices/opin.sym} -600 -140 0 0 {name=p3 lab=out}
@@ -108,3 +100,4 @@ C {devices/iopin.sym} -600 -80 0 0 {name=p5 lab=high}
 C {devices/iopin.sym} -600 -50 0 0 {name=p6 lab=mid}
 C {devices/iopin.sym} -600 -20 0 0 {name=p7 lab=low}
 C {devices/iopin.sym} -600 10 0 0 {name=p8 lab=vss}
+T {NMOS in a p-well of 13 x 5.5 um in a 15.1 x 7.6 um deep n-well at vss with its n-well ring, junctions in muxn} -600 -40 0 0 0.2 0.2 {}
