@@ -47,7 +47,7 @@ T {switch, minimum size} 490 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 120 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 90 0 1 {name=l_c1_p lab=out}
 C {devices/lab_pin.sym} -300 150 0 1 {name=l_c1_m lab=low}
-T {12 x 12 um, about 300 fF, edges of 200 ns and more} -260 70 0 0 0.2 0.2 {}
+T {30 x 30 um, about 1.8 pF, so that S1 turns on over microseconds and the blocking element's well can follow its cathode} -260 70 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -200 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -600 -170 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -600 -140 0 0 {name=p3 lab=high}
