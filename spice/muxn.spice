@@ -20,9 +20,9 @@ xsink sink_gate sink_drain sink_source tap_n2 vss mn_sink
 xblock electrode sink_drain block_well mn_block
 
 * well junctions of the drawn cells, which extraction does not produce
-* every isolated p-well sits in its own deep n-well at vss, with an n-well ring from
-* 0.4 um outside to 1.03 um inside the deep n-well edge and the devices 0.34 um
-* inside the ring; outlines in um, p-well inside the ring and deep n-well
+* Every isolated p-well sits in its own deep n-well at vss. Its n-well ring reaches from
+* 0.4 um outside to 1.03 um inside the deep n-well edge, and the devices stay 0.34 um
+* inside the ring. Outlines are in um, the p-well inside the ring first.
 
 * mn_block, p-well 20 x 14, deep n-well 22.1 x 16.1
 xwell_block block_well vss well_pw2nd area=280 perim=68
