@@ -5,9 +5,10 @@ module sequencer #(
     parameter logic [7:0] RELEASE_MIN = 8'd32,
     // cycles after run rises before any switch moves toward the pump
     parameter logic [7:0] RECHARGE_CYCLES = 8'd16,
-    // cycles after a negative switch before any ground switch may close, because
-    // S0's gate is referenced to tap_n1, which droops when an electrode joins tap_n2
-    parameter logic [3:0] GROUND_WAIT = 4'd8
+    // Cycles after a negative switch before any ground switch may close, because
+    // S0's gate is referenced to tap_n1, which droops when an electrode joins tap_n2.
+    // tap_n1 took 23.5 cycles at 5 kHz and 18 at 2 kHz to recover at ss_hot.
+    parameter logic [5:0] GROUND_WAIT = 6'd32
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -213,7 +214,7 @@ module word_synchroniser (
 endmodule
 
 module pair_control #(
-    parameter logic [3:0] GROUND_WAIT = 4'd8
+    parameter logic [5:0] GROUND_WAIT = 6'd32
 ) (
     input  logic       clock,
     input  logic       clock_running,
@@ -251,7 +252,7 @@ module pair_control #(
     negative_t  negative_state;
     logic [1:0] tap;
     logic [7:0] count;
-    logic [3:0] negative_age;
+    logic [5:0] negative_age;
     logic [1:0] wanted_tap;
     logic       wanted_negative;
     logic       negative_ready;
@@ -262,7 +263,7 @@ module pair_control #(
 
     // the first positive step waits two cycles behind the negative switch
     assign negative_ready = !wanted_negative ||
-                            (negative_state == N_NEGATIVE && negative_age >= 4'd2);
+                            (negative_state == N_NEGATIVE && negative_age >= 6'd2);
     assign want_select    = (wanted_tap != 2'd0) && negative_ready;
 
     assign negative_done = (negative_age >= GROUND_WAIT);
@@ -387,13 +388,13 @@ module pair_control #(
     always_ff @(posedge clock) begin
         case (negative_state)
             N_GAP_TO_NEGATIVE: begin
-                if (wanted_negative) negative_age <= 4'd0;
-                else if (negative_age != 4'd15) negative_age <= negative_age + 4'd1;
+                if (wanted_negative) negative_age <= 6'd0;
+                else if (negative_age != 6'd63) negative_age <= negative_age + 6'd1;
             end
             N_OPEN, N_GROUND, N_NEGATIVE: begin
-                if (negative_age != 4'd15) negative_age <= negative_age + 4'd1;
+                if (negative_age != 6'd63) negative_age <= negative_age + 6'd1;
             end
-            default: negative_age <= 4'd0;
+            default: negative_age <= 6'd0;
         endcase
     end
 

@@ -132,7 +132,7 @@ of negative or enable 2 cycles after. dwell and release_time are read directly a
 must be static while a pair moves.
 
 Ground closes only once tap_n1 has recovered from the last negative switch of either
-pair (8 cycles), because the gate of S0 is referenced to tap_n1, which droops when a
+pair (32 cycles), because the gate of S0 is referenced to tap_n1, which droops when a
 discharged electrode joins tap_n2. After run rises, no switch moves toward the pump
 for 16 cycles, so the pump has recharged before the first negative switch and select.
 
