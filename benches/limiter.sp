@@ -1,4 +1,5 @@
 limiter: one muxp ramped through its three taps at 5 kHz, held, then released
+.include $ROOT/spice/wells.spice
 .include $ROOT/spice/muxp.spice
 
 .param period = 200u
@@ -74,7 +75,7 @@ cwire electrode 0 0.5p
 
 .save v(electrode) v(tap_p2) v(tap_p3) v(vdd) v(vddl)
 .save v(xmuxp.node1) v(xmuxp.node2) v(xmuxp.node3)
-.save v(xmuxp.xblock1.well) v(xmuxp.xblock2.well) v(xmuxp.xblock3.well)
+.save v(xmuxp.well1) v(xmuxp.well2)
 .save v(xmuxp.xlimit3.cp) v(xmuxp.xlimit3.gs) v(xmuxp.xlimit3.gp)
 .save v(xmuxp.xlimit2.gs) v(xmuxp.xlimit2.gp)
 .save i(vsense2) i(vsense3) i(vsupply) i(vlogic) i(vtap2) i(vtap3) i(vfly1a) i(vfly1b) i(vfly2a) i(vfly2b) i(vphi1) i(vphi2)
@@ -157,9 +158,10 @@ let stress_max_vds = (vds_s + vds_sp + abs(vds_s - vds_sp)) / 2
 let high1 = (v(xmuxp.node1) + v(xmuxp.node2) + abs(v(xmuxp.node1) - v(xmuxp.node2))) / 2
 let high2 = (v(xmuxp.node2) + v(xmuxp.node3) + abs(v(xmuxp.node2) - v(xmuxp.node3))) / 2
 let high3 = (v(xmuxp.node3) + v(electrode) + abs(v(xmuxp.node3) - v(electrode))) / 2
-let forward1 = vecmax(high1 - v(xmuxp.xblock1.well))
-let forward2 = vecmax(high2 - v(xmuxp.xblock2.well))
-let forward3 = vecmax(high3 - v(xmuxp.xblock3.well))
+let forward1 = vecmax(high1 - v(xmuxp.well1))
+let forward2 = vecmax(high2 - v(xmuxp.well2))
+* the well of D3 is node3 itself
+let forward3 = vecmax(high3 - v(xmuxp.node3))
 echo "well1_forward_v = $&forward1"
 echo "well2_forward_v = $&forward2"
 echo "well3_forward_v = $&forward3"

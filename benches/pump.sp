@@ -1,4 +1,5 @@
 pump bench: clock_gen driving pump_pos and pump_neg
+.include $ROOT/spice/wells.spice
 .include $ROOT/spice/clock_gen.spice
 .include $ROOT/spice/pump_pos.spice
 .include $ROOT/spice/pump_neg.spice

@@ -21,19 +21,33 @@ xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss mp_limiter
 xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 mp_limiter
 
 * blocking chain
-xblock1 node1 node2 vss mp_diode
-xblock2 node2 node3 vss mp_diode
-xblock3 node3 electrode vss mp_diode
+* D1 and D2 either block a whole VDD or carry the current of every well downstream, so
+* their cross-coupled selectors hold the well. D3 carries only the electrode's leakage in
+* a hold, far below a threshold, so its well sits on node3 for good. Under the other
+* pair's ramp the electrode rose at most 0.17 V above node3 (actuate, ff_hot, schematic).
+xblock1 node1 node2 well1 mp_diode
+xblock2 node2 node3 well2 mp_diode
+xblock3 node3 electrode mp_diode_tied
 
 xrelease rel phi1 phi2 electrode vdd vss mp_release
 
-* wells of the stacked domains
-* domain 2 n-well at tap_p2, 20 x 15 um, ps2dn as the nearest kit model of n-well to substrate
-xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=70
-* domain 3 p-well at tap_p2, 15 x 12 um, over a deep n-well at tap_p3, 25 x 20 um
-* pw2nd_11v0 stands for the p-well to deep n-well junction. rs_int is zeroed, because the kit's
-* near-zero series resistance makes ngspice lose precision on nodes fed from the pump
-xwell3 tap_p2 tap_p3 sky130_fd_pr__diode_pw2nd_11v0 area=180 perim=54 rs_int=0
-xdeep3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=500 perim=90
+* wells, drawn from the kit's rules: diffusion in an n-well by 0.33 um, n-diffusion 0.34 um
+* from an n-well, deep n-well at least 3 um wide with its n-well ring 1.03 um inside and
+* 0.4 um outside its edge, a device 1 um longer than its gate for source and drain.
+* ps2dn is the nearest kit model of an n-well or deep n-well to the substrate.
+
+* domain 1, n-well at vdd, 28 x 3.2 um: input shifters, cell 1, release drivers
+xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=89.6 perim=62.4
+* domain 2, n-well at tap_p2, 24 x 6.2 um: cell 2 and the PMOS of xup2 and xup3a
+xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=148.8 perim=60.4
+* domain 3, n-well at tap_p3, 22 x 5 um for the PMOS of cell 3 and xup3b, abutting the
+* ring of a 18.6 x 3.7 um deep n-well at tap_p3 (ring outline 19.4 x 4.5 um), whose
+* 16.5 x 1.6 um p-well at tap_p2 holds the NMOS of cell 3 and the keepers of xup3b
+xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=197.3 perim=63
+xwell3 tap_p2 tap_p3 well_pw2nd area=26.4 perim=36.2
+* blocking elements, one n-well each, 5.8 x 5.4 um for D1 and D2 and 2.2 x 2.4 um for D3
+xwellblock1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.3 perim=22.4
+xwellblock2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.3 perim=22.4
+xwellblock3 vss node3 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.3 perim=9.2
 
 .ends

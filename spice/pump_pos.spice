@@ -8,14 +8,13 @@ xstage1 phase_a phase_b vdd tap_p2 fly1a fly1b vss pump_xpos
 xdrive fly1b fly1a plate2a plate2b tap_p2 vdd vss pump_drive
 xstage2 plate2a plate2b tap_p2 tap_p3 fly2a fly2b tap_p2 pump_xpos
 
-* wells
-* the kit's 11 V p-well junction stands for p-well to deep n-well, with no series
-* resistance, because the kit's pw2dn carries 900e-12 Ohm over the area and stalls the solver
-* stage-2 switch p-well and its deep n-well both at tap_p2
-xwell_switch tap_p2 tap_p2 sky130_fd_pr__diode_pw2nd_11v0 area=120 perim=44 rs_int=0
-xdeep vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=200 perim=60
-* kit has no n-well to substrate model, so ps2dn stands in for the PMOS n-wells
-xnwell1 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
-xnwell2 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
-xnwell_drive vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
+* wells, drawn from the kit's rules as in muxp
+* stage-2 NMOS in a 5 x 2.2 um p-well at tap_p2 over a 7.1 x 4.3 um deep n-well, also at
+* tap_p2 (ring outline 7.9 x 5.1 um), so the p-well junction carries no bias
+xwell_switch tap_p2 tap_p2 well_pw2nd area=11 perim=14.4
+xdeep vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=40.3 perim=26
+* PMOS n-wells: stage 1 at tap_p2 and stage 2 at tap_p3, 5 x 2.4 um each, plate drivers at tap_p2, 4 x 5.4 um
+xnwell1 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14.8
+xnwell2 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=12 perim=14.8
+xnwell_drive vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=21.6 perim=18.8
 .ends pump_pos

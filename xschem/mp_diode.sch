@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {1 / 0.5, diode-connected, carries the ramp charge} -460 -280 0 0 0.2 0.2 {}
+T {1 / 0.5, diode-connected, a quarter of a selector, so a selector holds the well while the hold current is far below a threshold} -460 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 -200 0 0 {name=M1 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -22,8 +22,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-T {n-well to substrate, 10 x 6 um, ps2dn as the nearest kit model} 320 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 380 -200 0 0 {name=D1 model=model__parasitic__diode_ps2dn area=60 perim=32 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -230 0 1 {name=l1 lab=anode}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l2 lab=well}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l3 lab=cathode}
@@ -36,8 +34,6 @@ C {devices/lab_pin.sym} 140 -230 0 1 {name=l9 lab=cathode}
 C {devices/lab_pin.sym} 140 -200 0 1 {name=l10 lab=well}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=l11 lab=anode}
 C {devices/lab_pin.sym} 140 -170 0 1 {name=l12 lab=well}
-C {devices/lab_pin.sym} 380 -170 0 1 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 380 -230 0 1 {name=l14 lab=well}
 C {devices/iopin.sym} -700 -200 0 0 {name=p1 lab=anode}
 C {devices/iopin.sym} -700 -170 0 0 {name=p2 lab=cathode}
-C {devices/iopin.sym} -700 -140 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -700 -140 0 0 {name=p3 lab=well}

@@ -64,14 +64,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {S, 1 / 0.5, fills C_P to hi well inside a half cycle} 580 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 60 0 0 {name=M11 W=1 L=0.5 nf=1 mult=1
+T {S, 0.42 / 1, fills C_P in about 50 ns, and no faster, so chain-node edges stay slow against the well selectors} 580 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 60 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-T {SP, 1 / 0.5, gate at lo keeps cp above lo + VTP} 840 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 60 0 0 {name=M12 W=1 L=0.5 nf=1 mult=1
+T {SP, 0.42 / 1, as slow as S, gate at lo keeps cp above lo + VTP} 840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 60 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -90,6 +90,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
 T {C_D, 38 x 38 um, about 2.9 pF, so a release from the held level takes about 20 cycles} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 320 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {0.42 / 1, holds cd at vdd between releases, so S_D1 sits at Vgs -VDD and leaks less from the electrode} 320 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 320 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 400 290 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 400 320 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 360 320 0 0 {name=l92 lab=rel}
+C {devices/lab_pin.sym} 400 350 0 1 {name=l93 lab=cd}
 C {devices/lab_pin.sym} -380 -230 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l3 lab=phi1}
