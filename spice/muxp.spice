@@ -21,15 +21,16 @@ xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss mp_limiter
 xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 mp_limiter
 
 * blocking chain
-* D1 and D2 either block a whole VDD or carry the current of every well downstream, so
+* D1 and D2 either block a whole VDD or carry the leakage of every well downstream, so
 * their cross-coupled selectors hold the well. D3 carries only the electrode's leakage in
-* a hold, far below a threshold, so its well sits on node3 for good. Under the other
-* pair's ramp the electrode rose at most 0.17 V above node3 (actuate, ff_hot, schematic).
+* a hold, far below a threshold, so its n-well sits on node3 itself. The electrode can
+* then stand above node3 only while tap_p3 droops under the other pair's ramp, by at
+* most 0.18 V in the muxp_actuate bench at ff_hot on the schematic.
 xblock1 node1 node2 well1 mp_diode
 xblock2 node2 node3 well2 mp_diode
 xblock3 node3 electrode mp_diode_tied
 
-xrelease rel phi1 phi2 electrode vdd vss mp_release
+xrelease rel relb phi1 phi2 electrode vdd vss mp_release
 
 * wells, drawn from the kit's rules: diffusion in an n-well by 0.33 um, n-diffusion 0.34 um
 * from an n-well, deep n-well at least 3 um wide with its n-well ring 1.03 um inside and

@@ -46,7 +46,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-T {0.42 / 0.5} -200 -20 0 0 0.2 0.2 {}
+T {0.42 / 0.5, in series, so g2 is phi2 or relb} -200 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -140 60 0 0 {name=M8 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,7 +58,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {0.42 / 0.5} 320 -20 0 0 0.2 0.2 {}
+T {0.42 / 0.5, holds S_D2 on between releases} 320 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 380 60 0 0 {name=M10 W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {S_D2, 0.42 / 1, long for low off leakage in the stack} -200 240 0 0 0.2 0.2 {}
+T {S_D2, 0.42 / 1, on between releases, so cd never floats} -200 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -140 320 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,16 +90,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
 T {C_D, 38 x 38 um, about 2.9 pF, so a release from the held level takes about 20 cycles} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 120 320 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-T {0.42 / 1, holds cd at vdd between releases, so S_D1 sits at Vgs -VDD and leaks less from the electrode} 320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 320 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 400 290 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 400 320 0 1 {name=l91 lab=vdd}
-C {devices/lab_pin.sym} 360 320 0 0 {name=l92 lab=rel}
-C {devices/lab_pin.sym} 400 350 0 1 {name=l93 lab=cd}
 C {devices/lab_pin.sym} -380 -230 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -380 -200 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l3 lab=phi1}
@@ -127,18 +117,18 @@ C {devices/lab_pin.sym} 920 -170 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} -380 30 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} -380 60 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} -420 60 0 0 {name=l27 lab=phi2}
-C {devices/lab_pin.sym} -380 90 0 1 {name=l28 lab=g2b}
-C {devices/lab_pin.sym} -120 30 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} -380 90 0 1 {name=l28 lab=y2}
+C {devices/lab_pin.sym} -120 30 0 1 {name=l29 lab=y2}
 C {devices/lab_pin.sym} -120 60 0 1 {name=l30 lab=vdd}
-C {devices/lab_pin.sym} -160 60 0 0 {name=l31 lab=rel}
+C {devices/lab_pin.sym} -160 60 0 0 {name=l31 lab=relb}
 C {devices/lab_pin.sym} -120 90 0 1 {name=l32 lab=g2b}
 C {devices/lab_pin.sym} 140 30 0 1 {name=l33 lab=g2b}
 C {devices/lab_pin.sym} 140 60 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 100 60 0 0 {name=l35 lab=phi2}
-C {devices/lab_pin.sym} 140 90 0 1 {name=l36 lab=x2}
-C {devices/lab_pin.sym} 400 30 0 1 {name=l37 lab=x2}
+C {devices/lab_pin.sym} 140 90 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l37 lab=g2b}
 C {devices/lab_pin.sym} 400 60 0 1 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 360 60 0 0 {name=l39 lab=rel}
+C {devices/lab_pin.sym} 360 60 0 0 {name=l39 lab=relb}
 C {devices/lab_pin.sym} 400 90 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 660 60 0 1 {name=l42 lab=vdd}
@@ -159,6 +149,7 @@ C {devices/lab_pin.sym} -120 350 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 120 290 0 1 {name=l57 lab=cd}
 C {devices/lab_pin.sym} 120 350 0 1 {name=l58 lab=vss}
 C {devices/ipin.sym} -700 -200 0 0 {name=p1 lab=rel}
+C {devices/ipin.sym} -700 -230 0 0 {name=p7 lab=relb}
 C {devices/ipin.sym} -700 -170 0 0 {name=p2 lab=phi1}
 C {devices/ipin.sym} -700 -140 0 0 {name=p3 lab=phi2}
 C {devices/iopin.sym} -700 -110 0 0 {name=p4 lab=electrode}
