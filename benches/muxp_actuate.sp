@@ -24,7 +24,6 @@ save v(xhvgm.xmuxp_b.node1) v(xhvgm.xmuxp_b.node2) v(xhvgm.xmuxp_b.node3)
 save v(xhvgm.xmuxp_a.well1) v(xhvgm.xmuxp_a.well2)
 save v(xhvgm.xmuxp_b.well1) v(xhvgm.xmuxp_b.well2)
 run
-rusage totcputime
 
 meas tran run_rise when v(run)=0.9 rise=1
 let run_ms = run_rise * 1e3
