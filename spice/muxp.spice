@@ -24,8 +24,8 @@ xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 mp_limiter
 * D1 and D2 either block a whole VDD or carry the leakage of every well downstream, so
 * their cross-coupled selectors hold the well in a hold. D3 carries only the electrode's
 * leakage in a hold, far below a threshold, so its n-well sits on node3 itself. The
-* electrode can then stand above node3 only while tap_p3 droops under the other pair's
-* ramp, by at most 0.18 V in the muxp_actuate bench at ff_hot on the schematic.
+* electrode stood above node3 by at most 0.16 V under the other pair's ramp and 0.22 V
+* over the whole muxp_actuate run at ff_hot, on the schematic.
 xblock1 node1 node2 well1 mp_diode
 xblock2 node2 node3 well2 mp_diode
 xblock3 node3 electrode mp_diode_tied
