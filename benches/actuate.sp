@@ -11,7 +11,7 @@ xsequencer clock reset_n enable target_a1 target_a0 target_b1 target_b0 negative
 + run select_a1 select_a2 select_a3 release_a ground_a negative_on_a
 + sequenced_b1 sequenced_b2 sequenced_b3 sequenced_release_b sequenced_ground_b sequenced_negative_b vddl 0
 + sequencer_io dwell={dwell_cycles} release_time={release_cycles}
-.ic v(pair_b_pos)={3*vdd-1.6} v(pair_b_neg)={-2*vdd+0.45}
+.ic v(pair_b_pos)={3*vdd-1.0} v(pair_b_neg)={-2*vdd+0.3}
 
 .param t_ramp=9m t_stop=29m
 .csparam t_ramp={t_ramp} t_stop={t_stop}
@@ -62,6 +62,10 @@ let deviation_mv = rise_mv
 if fall_mv > deviation_mv
   let deviation_mv = fall_mv
 end
+meas tran tap_p3_v avg v(xhvgm.tap_p3) from=$&t_before to=$&t_ramp
+meas tran tap_n2_v avg v(xhvgm.tap_n2) from=$&t_before to=$&t_ramp
+echo "tap_p3_v = $&tap_p3_v"
+echo "tap_n2_v = $&tap_n2_v"
 echo "held_b_v = $&start_b"
 echo "rise_b_mv = $&rise_mv"
 echo "fall_b_mv = $&fall_mv"

@@ -120,3 +120,108 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        enlarged to about 2.9 pF. The slow corners are not yet simulated.
      - limiter (release_cycles), stress (release and reselect), sequencer bench
        (not built yet)
+   * - 14
+     - The well of the conducting blocking element floats in a hold, because it
+       carries less than a threshold and both selectors are off, and drifts into
+       forward bias (0.32 V on D3 at tt). A fixed tie fails when the other pair
+       lifts tap_n2 by 3 V or droops tap_p3.
+     - high
+     - D3's n-well is tied to node3, after the droop of tap_p3 under the other
+       pair's ramp was measured (the electrode stays within 0.17 V above node3 at
+       ff_hot). The muxn element is 1 / 1 with two 48 / 0.5 selectors to the
+       cathode in series, sized for the start of a negative switch, the worst case
+       found (0.24 V at ff_hot). D1 and D2 still lag each limiter step.
+     - stress, stress_reset, wake (device ratings); muxp_actuate and muxn_wells
+       (well bias per element)
+   * - 15
+     - ``rs_int=0`` on the kit's p-well diode is not a parameter of that
+       subcircuit, so the stiff series branch stayed in every isolated p-well.
+     - high
+     - Every isolated p-well calls the kit's rs-free card through ``well_pw2nd``.
+     - wake at every corner, pump, limiter
+   * - 16
+     - Reset during a hold stops the pump with both electrodes charged, so the
+       taps decay under them for as long as reset is held.
+     - high
+     - Reset is caught at once and sampled on the clock. It opens every switch,
+       grounds and releases both pairs with the clock running after an empty
+       cycle, and only then lowers run. A pulse of any width runs the whole
+       sequence, and every output is known from the first clock edge in reset.
+     - stress_reset (reset held 60 ms in a hold), stress (one-cycle reset pulse in
+       a ramp)
+   * - 17
+     - A withdrawn request still closes a switch for one cycle, because the gap
+       states set the switch whatever the request has become.
+     - medium
+     - The empty cycle before every select and negative switch looks at the
+       request again and returns to the released or grounded state if it has gone.
+     - sequencer bench (not built yet)
+   * - 18
+     - Target and negative inputs reach several state flops unsynchronised, so a
+       change skewed across an edge can read as a spurious release or a tap that
+       was not asked for.
+     - medium
+     - Two-flop synchronisers on every input, and a target taken only once two
+       synchronised samples agree (4 to 5 cycles of latency, in the README).
+     - sequencer bench (not built yet)
+   * - 19
+     - After enable low and high the first select comes 4 cycles after run rises,
+       before the pump has recharged, and the stress run reports Vgs 9.6 V on a
+       limiter latch device of cell 1 after the restart.
+     - medium
+     - The first switch toward the pump waits 16 cycles after run rises. The 9.6 V
+       is on a floating NMOS stack node of the limiter latch, set by the solver
+       within one step at a clock edge, which the stress measurement now names
+       with its terminal voltages.
+     - stress (enable low and high); stress measurement listing
+   * - 20
+     - The disturbance is counted only as a fall while pair b still rises, so a
+       400 mV disturbance would read 0 mV, and ramp_ms is taken against pair b.
+     - high
+     - Pair b must move by at most 1 mV/ms over the millisecond before the ramp,
+       or no figure is given. The disturbance is the largest deviation either way
+       from pair b's level at the ramp start, and ramp_ms is taken against pair a's
+       own final level.
+     - actuate
+   * - 21
+     - Wake judges t90 against a final level that has not settled and prints its
+       slope in V/ms under an mV/ms name.
+     - medium
+     - The slope is printed in mV/ms, and no t90 is given while either pair still
+       moves by more than 30 mV/ms at the end of the run.
+     - wake
+   * - 22
+     - The stress measurement reads only x lines, maps ground names before ports,
+       accepts a waveform cut short, and its tests pass with a doubled limit or a
+       swapped sign.
+     - medium
+     - Every element form is rated or refused, a port named like a ground is
+       refused, the time axis must reach the stop time, and every rated quantity
+       has a known-answer test in both orders.
+     - tests/test_stress.py
+   * - 23
+     - No stress run rates power-up from zero.
+     - medium
+     - The wake run saves every node and the stress measurement rates it.
+     - wake (device_ratings_wake)
+   * - 24
+     - R_N and R_0 are single 1330 um strips that no layout draws, and the well
+       sizes are below the kit's enclosure rules.
+     - medium
+     - R_N and R_0 are 25 segments of 0.35 x 53 um each (1.34 MOhm at tt). Wells
+       are sized from the rules and their junctions sit above the drawn cells.
+     - negpeak at every corner, both supply ends and 12 mismatch samples
+   * - 25
+     - A relaxed tolerance made a near-floating node in mn_drive fall to -14 V.
+     - medium
+     - No tolerance is relaxed. The starved devices of mn_drive sit on the rail
+       side, so no node there floats.
+     - stress
+   * - 26
+     - The CPU time of the whole run is over its budget, from the cost of each
+       clock edge and long runs.
+     - medium
+     - KLU for every simulation (the same figures in 0.63 of the time), a latch
+       bench that starts below its settled levels with static selects, shorter
+       benches, and a cheaper clock edge.
+     - the run table in the README

@@ -10,16 +10,30 @@ Kit well-diode models stall the solver
 The p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``)
 and the 11 V p-well diode (``sky130_fd_pr__diode_pw2nd_11v0``) carry a series
 resistance of about 1e-9 Ohm divided by the area in um2. A 100 um2 well then has a
-branch of about 1e11 S inside the diode. With the diode's p-side far from 0 V the
-currents in that branch lose all precision. A reverse-biased well diode sourced tens
-of microamps, a 10 pF tap moved by volts per microsecond, and the limiter and pump
-benches either stalled or drove tap_n2 into breakdown. An operating point does not
-show it.
+branch of about 1e11 S inside the diode, and the reverse current loses all
+precision: a test diode at 5 V reverse and 70 C gave exactly 0 A, where the same
+junction without the series branch gives 7 pA. A reverse-biased well diode sourced
+tens of microamps, a 10 pF tap moved by volts per microsecond, and the limiter and
+pump benches either stalled or drove tap_n2 into breakdown.
 
-Every isolated p-well is now modelled with ``sky130_fd_pr__diode_pw2nd_11v0`` and
-``rs_int=0``, which removes the series resistance. Deep n-wells and n-wells to the
-substrate use ``sky130_fd_pr__model__parasitic__diode_ps2dn`` with the anode at vss,
-where the same fault does not appear.
+The first fix set ``rs_int=0`` on the instance. That subcircuit declares no such
+parameter and ngspice drops an undeclared instance parameter without a word, so the
+fix did nothing. Every isolated p-well now uses ``well_pw2nd`` (spice/wells.spice),
+which calls the kit's rs-free card ``sky130_fd_pr__diode_pw2nd_11v0__no_rs`` with
+the same area and perimeter. Deep n-wells and n-wells to the substrate use
+``sky130_fd_pr__model__parasitic__diode_ps2dn`` with the anode at vss, where the
+same fault does not appear.
+
+Well junctions inside drawable leaves
+-------------------------------------
+
+The leaf cells carried their own well and deep n-well junctions as diode instances,
+sized from wells below the kit's enclosure rules (a 16 x 10 um p-well in a
+16 x 14 um deep n-well). Magic does not extract well junctions as devices, so the
+drawn cells would fail LVS and their extracted netlists would lose the leakage at
+70 C. Every such junction now sits in the SPICE block above the leaf (muxp, muxn and
+the pumps), sized from the wells that the layout will draw, with the outline in a
+comment beside it.
 
 Deep n-well diode reversed
 --------------------------
@@ -120,15 +134,85 @@ output at zero, so the run goes on with the pump stopped and the electrodes
 released. Every macro bench now measures the first rise of run and uses it in a
 printed figure (run_ms), so a missing sequencer voids the run.
 
-Forward bias of the blocking-element wells (open)
--------------------------------------------------
+Forward bias of the blocking-element wells
+------------------------------------------
 
 The cross-coupled well selectors of the muxp blocking elements switch only when the
 two terminals differ by more than abs(VTP), about 1 V. A smaller step on the higher
 terminal forward-biases its junction into the well until the well catches up.
 Widening the selectors from 0.42 to 4 um cut the worst case on D3 from 0.98 V to
 0.50 V but barely moved D1 and D2 (0.99 V and 0.94 V), against the 0.3 V rating.
-This stays open on the stress row.
+
+In a hold D3 carries less than a threshold, so neither selector conducts and its
+well sank by its own leakage to the substrate (0.35 V forward at tt, 0.55 V at
+ff_hot). The tap_p3 droop under the other pair's ramp was measured before any tie
+was chosen: at most 0.35 V, and the holding electrode rose at most 0.17 V above
+node3 at ff_hot. D3 is therefore one diode-connected PMOS with its n-well tied to
+node3 (mp_diode_tied), and its well no longer appears among the stress misses.
+
+D1 and D2 keep their selectors, which now carry the leakage of every well
+downstream and hold their wells within 0.20 V in a hold at every corner run. At each
+phi2 dump, while the limiter steps an anode within about 50 ns, the wells still lag
+by up to 0.9 V for a few microseconds. A MIM of 8 x 8 um from each well to its anode
+stopped the limiter run at tt with a timestep too small in the release, so it was
+not kept. This stays open on the stress row.
+
+Muxn blocking well lags its cathode when S1 turns on
+----------------------------------------------------
+
+In a hold the muxn blocking well sat within 0.04 V, so the case read from the
+netlists did not appear. The worst case is the start of a negative switch. In the
+ground state sink_drain floats within tens of millivolts of the electrode, and the
+current of S1, which grows exponentially as it turns on, drops sink_drain by several
+hundred millivolts within about a microsecond, before the element conducts. The
+selector to the cathode has less than a threshold of drive then, and the well
+reached 0.32 V forward at ss_hot. The blocking element is now 1 / 1, the selector to
+the cathode is two 48 / 0.5 devices in series, and S1's gate turns on over
+microseconds, which gives 0.24 V at ff_hot. The narrow element costs about 80 mV of
+negative hold level at tt.
+
+A single wide selector (32 / 0.5) cut the forward bias but its off current, with
+3.5 V across it, raised a holding electrode by 208 mV in 5 ms at ff_hot. Capacitance
+on sink_drain (130 fF to tap_n1 or tap_n2) coupled the floating node above the
+electrode, so it fell further at the switch (0.28 to 0.33 V at ss_cold), and was not
+kept.
+
+Release capacitor held at vdd charged a grounded electrode
+----------------------------------------------------------
+
+C_D floated between releases. Holding it at vdd pushed its charge into a grounded
+electrode through S_D1 at reset, and D3's junction went 0.27 V forward at ff_hot.
+S_D2 now holds C_D at vss between releases (mp_release's relb input).
+
+Floating nodes read as stress
+-----------------------------
+
+The node pull_up in mn_drive sat between an off switch and the starved device, and
+with a relaxed tolerance it fell to -14 V in a 15 us triangle. The starved devices
+now sit on the rail side, so pull_up and pull_down are held at their rails.
+
+The NMOS stack node xp1 in limiter cell 1 has no DC path while both of its devices
+are off. The solver set it to 4.7 to 9.6 V within one step of 44 to 76 ns after a
+clock edge, with no charge source present, and the stress measurement reported
+Vgs 9.6 V on the limiter latch. The same cell alone peaked at 2.8 V with a 20 us
+step limit and at 2.2 V with a 5 ns step.
+
+Subcircuit port named like a ground
+-----------------------------------
+
+ngspice ties a subcircuit port named 0 or gnd to ground and drops the node passed
+to it (a small deck with such a port read 0.500 V where the connection would give
+0.625 V). The stress measurement now refuses such a port, and no cell uses one.
+
+Stress measurement skipped what it could not read
+-------------------------------------------------
+
+The first stress measurement read only x lines, so a d or m element, or a device
+whose node was missing from the waveforms, was skipped with exit 0, and a waveform
+cut short passed. It now rates every kit device in every element form, fails on
+anything inside the macro that it cannot rate, and requires the time axis to reach
+the stop time of the deck. Its tests hold a known answer for each rated quantity in
+both orders.
 
 Select shifter deadlock at start-up
 -----------------------------------
