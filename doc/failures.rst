@@ -197,6 +197,27 @@ clock edge, with no charge source present, and the stress measurement reported
 Vgs 9.6 V on the limiter latch. The same cell alone peaked at 2.8 V with a 20 us
 step limit and at 2.2 V with a 5 ns step.
 
+Pump switch wells forward-biased at start-up
+--------------------------------------------
+
+The stage-1 plates have edges of about 1 ns. While a flying node carries a large
+charge through a 1 / 1 switch (start from zero, the first edges after the taps were
+charged, a tap loaded by a discharged electrode), the channel cannot follow, and the
+junction of a well tied to a fixed rail takes the current: up to 1.5 V forward on the
+output PMOS of pump_pos (n-well at tap_p2) and on the stage-1 PMOS of pump_neg
+(n-well at vss). The stiff forward junctions, with the kit's body resistance
+network, also stopped the wake run from zero with a timestep too small at an early
+pump edge.
+
+Each output switch now has its own well, held at the higher (pump_pos) or lower
+(pump_neg) of its flying node and its tap by two selectors, so the overshoot itself
+turns a selector on and the transfer runs through the channel. pump_neg's stage-1
+input PMOS sit in an n-well at vdd, which a flying node never exceeds. In the pump
+start-up bench at tt the least margin went from -1.52 V to -0.53 V. Stage 2 of
+pump_pos still forward-biases by about 0.5 V at start-up. Starved plate drivers were
+tried and not kept, because a weak driver lets the plate that a 5 pF flying
+capacitor couples to leave its rails (0.73 V forward on the driver's junctions).
+
 Subcircuit port named like a ground
 -----------------------------------
 
