@@ -43,6 +43,10 @@ meas tran before_b find diff_b at=$&t_before
 meas tran start_b find diff_b at=$&t_ramp
 let slope_b_mv_per_ms = (start_b - before_b) * 1e3
 echo "slope_b_mv_per_ms = $&slope_b_mv_per_ms"
+meas tran before_b_pos find v(pair_b_pos) at=$&t_before
+meas tran start_b_pos find v(pair_b_pos) at=$&t_ramp
+let slope_b_pos_mv_per_ms = (start_b_pos - before_b_pos) * 1e3
+echo "slope_b_pos_mv_per_ms = $&slope_b_pos_mv_per_ms"
 
 * pair a: from the target change to 90 % of its own final level
 let t_last = t_stop - 1m
