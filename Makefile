@@ -55,7 +55,7 @@ build/crossed/%: netlists rtl
 	@for corner in $(CROSSED_CORNERS); do \
 	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner > $@.$$corner.log 2>&1 \
 	    || echo "$* $$corner: signoff sim failed" >> $@; \
-	  grep -h " $$corner: " $@.$$corner.log >> $@ || echo "$* $$corner: no figures" >> $@; \
+	  grep -h -e "^$* $$corner: " -e "^row " $@.$$corner.log >> $@ || echo "$* $$corner: no figures" >> $@; \
 	done
 
 # clock stopped with both pairs held, outside CI
@@ -64,5 +64,5 @@ clockstop: netlists rtl
 	@for corner in ss_hot ff_hot; do \
 	  $(SIGNOFF) sim sweeps/clockstop.toml clockstop --corner $$corner > build/clockstop/$$corner.log 2>&1 \
 	    || echo "clockstop $$corner: signoff sim failed"; \
-	  grep -h " $$corner: " build/clockstop/$$corner.log || echo "clockstop $$corner: no figures"; \
+	  grep -h -e "^clockstop $$corner: " -e "^stress: " build/clockstop/$$corner.log || echo "clockstop $$corner: no figures"; \
 	done
