@@ -94,8 +94,8 @@ C {devices/lab_pin.sym} -180 270 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l34 lab=early_b}
 C {devices/lab_pin.sym} -180 330 0 1 {name=l35 lab=phase_a}
 C {devices/lab_pin.sym} -180 300 0 1 {name=l36 lab=vdd}
-T {4 / 0.5, drives both stage-1 plates a} 80 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 300 0 0 {name=M10 W=4 L=0.5 nf=1 mult=1
+T {1.5 / 0.5, weak pull-down so the phases cross near mid-rail} 80 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 300 0 0 {name=M10 W=1.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=early_a}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l43 lab=phase_b}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l44 lab=vdd}
-T {4 / 0.5, drives both stage-1 plates b} 680 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M12 W=4 L=0.5 nf=1 mult=1
+T {1.5 / 0.5, weak pull-down so the phases cross near mid-rail} 680 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M12 W=1.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
