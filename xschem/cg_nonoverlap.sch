@@ -14,7 +14,7 @@ C {devices/lab_pin.sym} -180 -130 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l2 lab=phase_b}
 C {devices/lab_pin.sym} -180 -70 0 1 {name=l3 lab=slow_b}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l4 lab=vdd}
-T {about 0.8 MOhm into C1 sets the 50 ns gap} 80 -170 0 0 0.2 0.2 {}
+T {0.8 MOhm, slow rise into C1 sets the 50 ns gap} 80 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -100 0 0 {name=R1 W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -130 0 1 {name=l5 lab=slow_b}
 C {devices/lab_pin.sym} 100 -70 0 1 {name=l6 lab=phi1}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l8 lab=phi1}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l9 lab=early_b}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l11 lab=vss}
-T {50 fF, gap timing} 680 -170 0 0 0.2 0.2 {}
+T {50 fF, the limiter and release gates add about 17 fF} 680 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l12 lab=phi1}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=l13 lab=vss}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l18 lab=p2}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l19 lab=phase_a}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l20 lab=slow_a}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l21 lab=vdd}
-T {about 0.8 MOhm into C2 sets the 50 ns gap} 380 30 0 0 0.2 0.2 {}
+T {0.8 MOhm, slow rise into C2 sets the 50 ns gap} 380 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=R2 W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 70 0 1 {name=l22 lab=slow_a}
 C {devices/lab_pin.sym} 400 130 0 1 {name=l23 lab=phi2}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} -180 270 0 1 {name=l29 lab=phi2}
 C {devices/lab_pin.sym} -220 300 0 0 {name=l30 lab=run_n}
 C {devices/lab_pin.sym} -180 330 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} -180 300 0 1 {name=l32 lab=vss}
-T {50 fF, gap timing} 80 230 0 0 0.2 0.2 {}
+T {50 fF, the limiter and release gates add about 17 fF} 80 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 300 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 270 0 1 {name=l33 lab=phi2}
 C {devices/lab_pin.sym} 100 330 0 1 {name=l34 lab=vss}
