@@ -218,6 +218,26 @@ pump_pos still forward-biases by about 0.5 V at start-up. Starved plate drivers 
 tried and not kept, because a weak driver lets the plate that a 5 pF flying
 capacitor couples to leave its rails (0.73 V forward on the driver's junctions).
 
+Pump phases crossed near ground
+-------------------------------
+
+The rising output of the clock shifter is slow, so in cg_phase the falling phase
+always led and the two phases crossed at 0.2 to 0.65 V instead of near mid-rail, and
+the cross-coupled stages ran backward for part of each edge. The phase drivers'
+pull-down is now W = 1.5 in place of 4, which moves the crossing to 1.1 to 1.9 V and
+raises every tap by 6 to 42 mV in the pump bench.
+
+Short non-overlap, and a costly phi delay
+-----------------------------------------
+
+The gap between phi1 and phi2 was 20 to 45 ns across the corners, short of the
+plan's 50 ns, because the ramp of an L = 10 um PMOS tripped the following
+L = 2 um inverter early. The same slow ramp through a high-gain stage made a 17 ns
+transition of its own at every edge and took 36 % of the solver's iterations in a
+static hold. Each phi now rises through a 0.8 MOhm res_high_po into its own 50 fF
+MIM, with no inverter after it. The gap is 37 to 65 ns, and a clock edge costs
+about 22 % fewer iterations.
+
 Subcircuit port named like a ground
 -----------------------------------
 
