@@ -18,10 +18,9 @@ xbuffer_ga open_b ground_a vddl 0 buffer_vddl
 .option trtol=1
 
 * 2 kHz until 10 ms, then the clock stays low for the rest of the run
-.param t_stop_clock=10m t_stop=400m
 vclock clock_source 0 pulse(0 {vddl} 250u 20n 20n 250u 500u 20)
 
-.tran 1u {t_stop} 0 100u
+.tran 1u 400m 0 100u
 .control
 save all
 run

@@ -15,7 +15,8 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-.tran 1u {t_stop} 0 20u
+.tran 1u 35m 0 20u
+* the stop time is written out, because the stress measurement reads it from .tran
 .control
 save all
 run
