@@ -478,7 +478,8 @@ def time_axis(variables, table, stop):
 
 def margins(devices, variables, table, after=None):
     """Every (margin, device, label, row) in order of margin, least first, and the
-    first row at or after the row `after` at which any rating is exceeded (None)."""
+    first row at or after the row `after` at which a device exceeds a rating that it
+    held until then (None if none does)."""
     columns = node_columns(variables)
     points, count = table.shape
     ground = count
@@ -502,13 +503,14 @@ def margins(devices, variables, table, after=None):
     if not groups:
         raise StressError("the netlist holds no rated kit device")
 
-    worst = {}
+    worst, held_until = {}, {}
     for kind, (members, indices) in groups.items():
         indices = numpy.array(indices, dtype=int)
         groups[kind] = (members, indices)
         for label, _, _ in CHECKS[kind]:
             worst[kind, label] = (numpy.full(len(members), -numpy.inf),
                                   numpy.zeros(len(members), dtype=int))
+            held_until[kind, label] = numpy.ones(len(members), dtype=bool)
     used = numpy.unique(numpy.concatenate([indices.ravel() for _, indices in groups.values()]))
     used = used[used != ground]
 
@@ -528,10 +530,13 @@ def margins(devices, variables, table, after=None):
             terminals = [view[:, indices[:, k]] for k in range(indices.shape[1])]
             for label, function, limit in CHECKS[kind]:
                 stress = function(*terminals)
-                if after is not None and stop > after:
-                    over = numpy.any(stress[max(after - start, 0):] > limit, axis=1)
+                if after is not None:
+                    split = min(max(after - start, 0), span)
+                    held = held_until[kind, label]
+                    held &= ~numpy.any(stress[:split] > limit, axis=0)
+                    over = numpy.any(stress[split:, held] > limit, axis=1)
                     if numpy.any(over):
-                        row = max(after, start) + int(numpy.argmax(over))
+                        row = start + split + int(numpy.argmax(over))
                         first = row if first is None else min(first, row)
                 rows_at = numpy.argmax(stress, axis=0)
                 peak = stress[rows_at, numpy.arange(len(members))]
@@ -571,7 +576,8 @@ def main(argv=None):
                         help="subcircuits that hold the IP")
     parser.add_argument("--worst", type=int, default=8, help="rows of the least margins to list")
     parser.add_argument("--after", type=time_argument,
-                        help="also give the time from this instant (s) to the first exceeded rating")
+                        help="also give the time from this instant (s) until a device exceeds a rating "
+                             "that it held until then")
     arguments = parser.parse_args(argv)
     try:
         netlist = parse_netlist(arguments.netlist)
@@ -600,9 +606,9 @@ def main(argv=None):
     print(f"rated_devices = {len({row[1][0] for row in results})}")
     if after is not None:
         if first is None:
-            print(f"no_violation_for_ms = {(times[-1] - arguments.after) * 1e3:.4f}")
+            print(f"no_new_violation_for_ms = {(times[-1] - arguments.after) * 1e3:.4f}")
         else:
-            print(f"first_violation_after_ms = {(times[first] - arguments.after) * 1e3:.4f}")
+            print(f"first_new_violation_after_ms = {(times[first] - arguments.after) * 1e3:.4f}")
     print(f"margin_v = {results[0][0]:.4f}")
     return 0
 

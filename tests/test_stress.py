@@ -410,7 +410,7 @@ def test_first_violation_after(tmp_path, capsys, first, second):
     write_raw(tmp_path / "f.raw", stop_waves(first, second))
     code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "f.raw", "--after", "0.5m")
     assert code == 0, err
-    assert figures["first_violation_after_ms"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["first_new_violation_after_ms"] == pytest.approx(0.5, abs=1e-9)
     assert figures["margin_v"] == pytest.approx(-0.1, abs=1e-6)
 
 
@@ -424,15 +424,15 @@ def test_violation_before_the_instant_is_not_counted(tmp_path, capsys, first, se
     write_raw(tmp_path / "g.raw", waves)
     code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "g.raw", "--after", "1.5m")
     assert code == 0, err
-    assert figures["first_violation_after_ms"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["first_new_violation_after_ms"] == pytest.approx(1.0, abs=1e-9)
 
 
 def test_no_violation_after(tmp_path, capsys):
     write_raw(tmp_path / "h.raw", stop_waves(None, None))
     code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "h.raw", "--after", "1m")
     assert code == 0, err
-    assert figures["no_violation_for_ms"] == pytest.approx(1.5, abs=1e-9)
-    assert "first_violation_after_ms" not in figures
+    assert figures["no_new_violation_for_ms"] == pytest.approx(1.5, abs=1e-9)
+    assert "first_new_violation_after_ms" not in figures
 
 
 @pytest.mark.parametrize("after", ["soon", "3m", "-1m"])
@@ -441,3 +441,13 @@ def test_bad_instant_fails(tmp_path, after):
     result, figures = run("stress_devices.sp", tmp_path / "i.raw", "--after", after)
     assert result.returncode == 2
     assert "margin_v" not in figures
+
+
+def test_device_over_before_the_instant_is_left_out(tmp_path, capsys):
+    # device one is over its rating before and after the instant, device two never
+    waves = stop_waves(1.0, None)
+    write_raw(tmp_path / "j.raw", waves)
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "j.raw", "--after", "1.5m")
+    assert code == 0, err
+    assert figures["no_new_violation_for_ms"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["margin_v"] == pytest.approx(-0.1, abs=1e-6)
