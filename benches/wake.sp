@@ -2,7 +2,7 @@ wake: reset, then enable from zero at 5 kHz, both targets 3 and negative
 .include $ROOT/benches/sequenced.spice
 .include $ROOT/benches/supplies_from_zero.spice
 .param dwell_cycles=16 release_cycles=0
-.param t_enable=500u t_stop=35m
+.param t_enable=500u t_stop=40m
 .csparam t_enable={t_enable} t_stop={t_stop}
 
 vclock clock_source 0 pulse(0 {vddl} 100u 20n 20n 100u 200u)
@@ -15,7 +15,7 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-.tran 1u 35m 0 20u
+.tran 1u 40m 0 20u
 * the stop time is written out, because the stress measurement reads it from .tran
 .control
 save all
