@@ -88,6 +88,33 @@ Every macro bench is over its budget. The time goes into the clock edges: about 
 timepoints each, from the chain of shifters, non-overlap delays and starved drivers
 that every edge sets off.
 
+## Crossed corners
+
+The locked corners pair slow transistors with low supply and fast with high. The
+shortest bench of each block was also run once, outside CI, at the crossings that the
+specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
+supply end against each temperature end, slow transistors at high supply and cold,
+fast at low supply and hot, and the passives against the transistors (ss with low R
+and C, ff with high). The figures below are from that run, on the schematic, before
+the last repairs to muxp's limiter cells and the second stage of pump_pos.
+
+| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) |
+|---|---|---|---|---|---|---|---|---|
+| sf, 3.135 V, 0 C | 13.51 | 20.7 | 38.5 | 0.87 | 8.94 | -5.91 | 17.75 | 9.41 |
+| sf, 3.465 V, 70 C | 14.90 | 14.2 | 121.6 | 1.02 | 9.90 | -6.43 | 17.75 | 10.39 |
+| fs, 3.135 V, 0 C | 13.56 | 21.4 | 38.1 | 0.96 | 8.94 | -5.91 | 18.75 | 9.40 |
+| fs, 3.465 V, 70 C | 15.20 | 26.8 | 59.9 | 1.13 | 9.90 | -6.54 | 19.75 | 10.37 |
+| ss, 3.465 V, 0 C | 15.11 | 18.7 | 51.0 | 0.97 | 9.95 | -6.59 | 16.75 | 10.40 |
+| ff, 3.135 V, 70 C | 13.51 | 24.7 | 61.9 | 1.05 | 8.88 | -5.81 | 20.75 | 9.39 |
+| ss, low R and C, 3.135 V, 0 C | 13.41 | 17.7 | 33.9 | 1.04 | 8.89 | -5.87 | 20.75 | 9.41 |
+| ff, high R and C, 3.465 V, 70 C | 15.26 | 24.4 | 91.5 | 0.96 | 9.94 | -6.53 | 17.75 | 10.38 |
+
+No block stopped working at a crossed corner, and the held differential, ripple and
+peak negative-side current meet their limits at every one. The latch power is a row
+at typical only and is listed for reference. The release takes at most 20.75 cycles,
+inside the sequencer's minimum of 32. The limiter bench drives ideal taps at
+3 VDD, so its largest Vds (10.40 V) is above what the pump delivers.
+
 ## Blocks
 
 | Block | Contents |
