@@ -113,7 +113,11 @@ No block stopped working at a crossed corner, and the held differential, ripple 
 peak negative-side current meet their limits at every one. The latch power is a row
 at typical only and is listed for reference. The release takes at most 20.75 cycles,
 inside the sequencer's minimum of 32. The limiter bench drives ideal taps at
-3 VDD, so its largest Vds (10.40 V) is above what the pump delivers.
+3 VDD, so its largest Vds (10.40 V) is above what the pump delivers. The limiter
+bench also shows the device-rating misses of the locked corners at every crossed
+corner: the wells of D1 and D2 lag each limiter step by 0.60 to 0.97 V, and at the
+cold corners the electrode stands up to 1.78 V above node3, and so above D3's
+n-well, after its select opens. Those stay open on the device-rating rows.
 
 ## Blocks
 
