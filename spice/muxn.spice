@@ -4,7 +4,7 @@
 xup_ground ground ground_vdd ground_vddb vddl vdd vss mn_shift_up
 xdown_ground ground_vdd ground_vddb ground_n1 ground_n1b vdd vss tap_n1 vss mn_shift_down
 xdrive_release ground_n1 release_gate vss tap_n1 vss mn_drive
-xrelease release_gate electrode vss mn_release
+xrelease release_gate electrode vss tap_n1 mn_release
 
 * negative path, S1 gate at tap_n1 while negative is asserted
 xup_negative negative negative_vdd negative_vddb vddl vdd vss mn_shift_up

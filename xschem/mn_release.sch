@@ -12,8 +12,8 @@ model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l_m1_s lab=source}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l_m1_b lab=vss}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l_m1_g lab=gate}
-C {devices/lab_pin.sym} -280 -70 0 1 {name=l_m1_d lab=electrode}
-T {S0, 1 / 1, n-well at vss} -260 -150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 -70 0 1 {name=l_m1_d lab=guard}
+T {S0, 1 / 1, n-well at vss, drain held near tap_n1 + VTP by the guard} -260 -150 0 0 0.2 0.2 {}
 T {R_0, drawn as R_N} -310 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 280 0 0 {name=R1 W=0.35 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -300 250 0 1 {name=l_r1_p lab=vss}
@@ -118,3 +118,14 @@ C {devices/lab_pin.sym} 1600 280 0 0 {name=l_r25_b lab=vss}
 C {devices/ipin.sym} -600 -200 0 0 {name=p1 lab=gate}
 C {devices/iopin.sym} -600 -170 0 0 {name=p2 lab=electrode}
 C {devices/iopin.sym} -600 -140 0 0 {name=p3 lab=vss}
+C {devices/iopin.sym} -600 -110 0 0 {name=p4 lab=tap_n1}
+T {1 / 1, gate at tap_n1 keeps S0 off the electrode voltage, which cuts its gate-induced drain leakage} -360 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -400 0 0 {name=M2 W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -430 0 1 {name=l1 lab=guard}
+C {devices/lab_pin.sym} -280 -400 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} -320 -400 0 0 {name=l3 lab=tap_n1}
+C {devices/lab_pin.sym} -280 -370 0 1 {name=l4 lab=electrode}

@@ -76,7 +76,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5 spiceprefix=X}
-T {S_D1, 0.42 / 1, drain takes the full electrode voltage, gate at vdd caps cd at VDD - VTH} -460 240 0 0 0.2 0.2 {}
+T {S_D1, 0.42 / 1, gate at vdd caps cd at VDD - VTH} -460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 320 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l45 lab=g2}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 880 60 0 0 {name=l47 lab=g2b}
 C {devices/lab_pin.sym} 920 90 0 1 {name=l48 lab=vss}
-C {devices/lab_pin.sym} -380 290 0 1 {name=l49 lab=electrode}
+C {devices/lab_pin.sym} -380 290 0 1 {name=l49 lab=guard}
 C {devices/lab_pin.sym} -380 320 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} -420 320 0 0 {name=l51 lab=g1}
 C {devices/lab_pin.sym} -380 350 0 1 {name=l52 lab=cd}
@@ -155,3 +155,13 @@ C {devices/ipin.sym} -700 -140 0 0 {name=p3 lab=phi2}
 C {devices/iopin.sym} -700 -110 0 0 {name=p4 lab=electrode}
 C {devices/iopin.sym} -700 -80 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 -50 0 0 {name=p6 lab=vss}
+T {0.42 / 1, gate at vdd keeps S_D1 off the electrode voltage, which cuts its gate-induced drain leakage} -460 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 580 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -380 550 0 1 {name=l59 lab=electrode}
+C {devices/lab_pin.sym} -380 580 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} -420 580 0 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} -380 610 0 1 {name=l62 lab=guard}
