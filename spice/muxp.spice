@@ -16,9 +16,14 @@ xup3a sel3_d1 sel3_d1b sel3_d2 sel3_d2b vss vdd tap_p2 vss vss mp_shift_up
 xup3b sel3_d2 sel3_d2b sel3 sel3b vdd tap_p2 tap_p3 vss tap_p2 mp_shift_up
 
 * limiter cells, clocked in their own domains
-xlimit1 phi1 phi2 sel1 node1 vss vdd vss mp_limiter
-xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss mp_limiter
-xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 mp_limiter
+* Cell 1 dumps in phi2, about 50 ns after cells 2 and 3 dump on the pump edge, so
+* node1 is held at vdd whenever select 2 is up. Left floating, it rose with node2
+* through D1 and forward-biased the drain of S_P1.
+* The NMOS of cell 2 sit in the substrate, so its stack nodes are kept at vdd, not at
+* tap_p2, to stay within 5.5 V of their body.
+xlimit1 phi1 phi2 sel1 node1 vss vdd vss sel2_d1b vdd mp_limiter
+xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss tap_p2 vdd mp_limiter
+xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 tap_p3 tap_p3 mp_limiter
 
 * blocking chain
 * D1 and D2 either block a whole VDD or carry the leakage of every well downstream, so

@@ -135,33 +135,45 @@ C {devices/iopin.sym} -700 -110 0 0 {name=p4 lab=node}
 C {devices/iopin.sym} -700 -80 0 0 {name=p5 lab=lo}
 C {devices/iopin.sym} -700 -20 0 0 {name=p7 lab=body}
 C {devices/iopin.sym} -700 -50 0 0 {name=p6 lab=hi}
-T {0.42 / 1, holds xs at hi while gp is low} -460 500 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -700 10 0 0 {name=p8 lab=hold}
+C {devices/iopin.sym} -700 40 0 0 {name=p9 lab=keep}
+T {0.42 / 1, holds xs at keep while gp is low} -460 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 580 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -380 550 0 1 {name=l51 lab=hi}
+C {devices/lab_pin.sym} -380 550 0 1 {name=l51 lab=keep}
 C {devices/lab_pin.sym} -380 580 0 1 {name=l52 lab=hi}
 C {devices/lab_pin.sym} -420 580 0 0 {name=l53 lab=gp}
 C {devices/lab_pin.sym} -380 610 0 1 {name=l54 lab=xs}
-T {0.42 / 1, holds xp1 at hi while b is low} -200 500 0 0 0.2 0.2 {}
+T {0.42 / 1, holds xp1 at keep while b is low} -200 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -140 580 0 0 {name=M14 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -120 550 0 1 {name=l55 lab=hi}
+C {devices/lab_pin.sym} -120 550 0 1 {name=l55 lab=keep}
 C {devices/lab_pin.sym} -120 580 0 1 {name=l56 lab=hi}
 C {devices/lab_pin.sym} -160 580 0 0 {name=l57 lab=b}
 C {devices/lab_pin.sym} -120 610 0 1 {name=l58 lab=xp1}
-T {0.42 / 1, holds xp2 at hi while deselected} 60 500 0 0 0.2 0.2 {}
+T {0.42 / 1, holds xp2 at keep while deselected} 60 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 120 580 0 0 {name=M15 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 140 550 0 1 {name=l59 lab=hi}
+C {devices/lab_pin.sym} 140 550 0 1 {name=l59 lab=keep}
 C {devices/lab_pin.sym} 140 580 0 1 {name=l60 lab=hi}
 C {devices/lab_pin.sym} 100 580 0 0 {name=l61 lab=sel}
 C {devices/lab_pin.sym} 140 610 0 1 {name=l62 lab=xp2}
+T {0.42 / 1, holds the node at hi while the tap above is selected, so a step on the next chain node cannot lift it} 320 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 580 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 400 550 0 1 {name=l63 lab=hi}
+C {devices/lab_pin.sym} 400 580 0 1 {name=l64 lab=hi}
+C {devices/lab_pin.sym} 360 580 0 0 {name=l65 lab=hold}
+C {devices/lab_pin.sym} 400 610 0 1 {name=l66 lab=node}

@@ -32,5 +32,11 @@ T {node} 55 -26 0 1 0.2 0.2 {}
 T {lo} 55 -6 0 1 0.2 0.2 {}
 T {hi} 55 14 0 1 0.2 0.2 {}
 T {body} -55 34 0 0 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=hold dir=in}
+T {hold} 55 34 0 1 0.2 0.2 {}
+L 4 -60 60 -80 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=keep dir=inout}
+T {keep} -55 54 0 0 0.2 0.2 {}
 T {@symname} -50 -60 0 0 0.2 0.2 {}
 T {@name} -50 65 0 0 0.2 0.2 {}
