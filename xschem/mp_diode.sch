@@ -37,3 +37,7 @@ C {devices/lab_pin.sym} 140 -170 0 1 {name=l12 lab=well}
 C {devices/iopin.sym} -700 -200 0 0 {name=p1 lab=anode}
 C {devices/iopin.sym} -700 -170 0 0 {name=p2 lab=cathode}
 C {devices/iopin.sym} -700 -140 0 0 {name=p3 lab=well}
+T {C_W, 5 x 5 um, about three times the well's own capacitance, so the well follows a fast anode step that is too small to turn the selectors on} -460 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 100 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 70 0 1 {name=l13 lab=well}
+C {devices/lab_pin.sym} -400 130 0 1 {name=l14 lab=anode}
