@@ -165,3 +165,7 @@ C {devices/lab_pin.sym} -380 550 0 1 {name=l59 lab=electrode}
 C {devices/lab_pin.sym} -380 580 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} -420 580 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} -380 610 0 1 {name=l62 lab=guard}
+T {C_G, 4 x 4 um, gives the guard node a capacitance, so the solver cannot leave it at a stray level between two weak devices} -200 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 580 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -140 550 0 1 {name=l63 lab=guard}
+C {devices/lab_pin.sym} -140 610 0 1 {name=l64 lab=vss}
