@@ -194,6 +194,7 @@ signoff/pending, which the test command prints.
 | `make` | netlists the xschem leaf cells, builds the sequencer for co-simulation, and runs the whole macro at typical through `signoff sim` (the latch bench), printing its figures |
 | `make test` | the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/, and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
+| `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys
@@ -209,7 +210,7 @@ its tests (numpy, pytest).
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
 | scripts/ | the device stress measurement |
-| sweeps/ | configurations for the runs outside CI (crossed corners, clock stop) |
+| sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop) |
 | tests/ | unit tests of the scripts, with their own inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the review table and the design failures |
