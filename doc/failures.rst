@@ -152,10 +152,16 @@ node3 (mp_diode_tied), and its well no longer appears among the stress misses.
 
 D1 and D2 keep their selectors, which now carry the leakage of every well
 downstream and hold their wells within 0.20 V in a hold at every corner run. At each
-phi2 dump, while the limiter steps an anode within about 50 ns, the wells still lag
-by up to 0.9 V for a few microseconds. A MIM of 8 x 8 um from each well to its anode
-stopped the limiter run at tt with a timestep too small in the release, so it was
-not kept. This stays open on the stress row.
+phi2 dump, while the limiter steps an anode within about 50 ns, the wells lagged by
+up to 0.99 V (D1) and 0.94 V (D2) at tt in the limiter bench. A 5 x 5 um MIM from each
+well to its anode now carries the well along with an anode step: 0.58 V at tt and
+0.59 V at ss_hot in the limiter bench. What remains is the cathode overtaking the
+anode within one dump at the start of a step, for about 100 ns, before either
+selector reaches its threshold (0.76 V on D1 in the stress run at tt). A second MIM
+from each well to its cathode removed those events but raised the anode events to
+0.64 V and stopped the limiter run with a timestep too small, so it was not kept.
+Neither was S_P with L = 4, which gained nothing. This stays open on the
+device-rating rows.
 
 Muxn blocking well lags its cathode when S1 turns on
 ----------------------------------------------------
@@ -191,11 +197,36 @@ The node pull_up in mn_drive sat between an off switch and the starved device, a
 with a relaxed tolerance it fell to -14 V in a 15 us triangle. The starved devices
 now sit on the rail side, so pull_up and pull_down are held at their rails.
 
-The NMOS stack node xp1 in limiter cell 1 has no DC path while both of its devices
-are off. The solver set it to 4.7 to 9.6 V within one step of 44 to 76 ns after a
-clock edge, with no charge source present, and the stress measurement reported
-Vgs 9.6 V on the limiter latch. The same cell alone peaked at 2.8 V with a 20 us
-step limit and at 2.2 V with a 5 ns step.
+The inner nodes of the limiter latch's NMOS stacks (xs, xp1, xp2) had no DC path
+while both neighbouring devices were off. The solver set cell 1's xp1 to 4.7 to
+9.6 V within one step of 44 to 76 ns after a clock edge, with no charge source
+present, and the stress measurement reported Vgs 9.6 V on the latch. The limiter
+bench also ran more than 8 times slower. A 0.42 / 1 PMOS now pulls each inner node to
+a keep rail whenever the device below it is off. The keep rail is vdd in cell 2,
+whose NMOS sit in the substrate, because tap_p2 there would put their sources more
+than 5.5 V above the body. xp1 now stays between -0.14 and 3.94 V in the stress run.
+
+Node1 lifted by node2 before phi2
+---------------------------------
+
+Cells 2 and 3 dump on the pump edge, about 50 ns before cell 1 dumps in phi2. In
+between, node1 floated and rose with node2 through D1, and S_P1's drain junction
+went 0.97 V forward into its n-well at vdd. A PMOS now holds node1 at vdd while
+select 2 is up, which brings the overshoot to 0.26 V in the limiter bench and 0.39 V
+in the stress run at tt. Still open on the device-rating rows.
+
+Release switches leak by gate-induced drain leakage
+---------------------------------------------------
+
+The off release switches (S_D1 in muxp, S0 in muxn) carried the whole electrode
+voltage from drain to gate, and their gate-induced drain leakage set how fast a held
+pair drifts: 19 pA on the positive electrode and 27 pA on the negative one at tt, by
+op points of the release cells. A guard device in series now takes most of that
+voltage, with its gate at vdd (NMOS, positive side) or tap_n1 (PMOS, negative side):
+10.8 pA on the negative electrode at tt and 11.7 pA at ff_hot, 35 pA on the positive
+one at ff_hot (from 80 pA). The rest is mostly the simulator's minimum conductance of
+1e-12 S across each junction. The node between a guard and its switch once reached
+10.1 V for one timepoint in a release, and a 4 x 4 um MIM to vss now holds it.
 
 Pump switch wells forward-biased at start-up
 --------------------------------------------
@@ -217,6 +248,13 @@ start-up bench at tt the least margin went from -1.52 V to -0.53 V. Stage 2 of
 pump_pos still forward-biases by about 0.5 V at start-up. Starved plate drivers were
 tried and not kept, because a weak driver lets the plate that a 5 pF flying
 capacitor couples to leave its rails (0.73 V forward on the driver's junctions).
+
+A second pass tied stage 2's NMOS p-well to vdd through a switch gated by tap_p2,
+gated stage 2's flying-side well selectors by the opposite flying node, and held
+those wells with 50 fF to tap_p3. It brought stage 2 within 0.05 V of its rating in
+the start-up bench (least margin -0.25 V, then set by stage 1 and clock_gen), but
+with it the wake run at ss_hot stopped with a timestep too small at 0.3 ms, on a
+well node of pump_neg, where the design without it runs to its end. It was not kept.
 
 Pump phases crossed near ground
 -------------------------------
