@@ -126,8 +126,8 @@ n-well, after its select opens. Those stay open on the device-rating rows.
 | clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time, crossing near mid-rail) and phi1 and phi2 (non-overlapping by 37 to 65 ns, each rising through a res_high_po into its own MIM, both low while stopped) |
 | pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2; each output PMOS in its own n-well held at the higher of its flying node and tap |
 | pump_neg | the mirror, reaching tap_n1 and tap_n2; each output NMOS in its own isolated p-well held at the lower of its terminals, over a deep n-well at vss; the stage-1 input PMOS in an n-well at vdd |
-| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 and D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1, about 2.9 pF of C_D held at vss between releases, S_D2) |
-| muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 and D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, and node1 is held at vdd while select 2 is up |
+| muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
 Every well and deep n-well junction of the cells that the core will draw is a kit
 diode instance in the block above them (muxp, muxn), sized from the drawn outline that
