@@ -11,7 +11,7 @@ xsequencer clock reset_n enable target_a1 target_a0 target_b1 target_b0 negative
 + run select_a1 select_a2 select_a3 release_a ground_a negative_on_a
 + sequenced_b1 sequenced_b2 sequenced_b3 sequenced_release_b sequenced_ground_b sequenced_negative_b vddl 0
 + sequencer_io dwell={dwell_cycles} release_time={release_cycles}
-.ic v(pair_b_pos)={3*vdd-0.95} v(pair_b_neg)={-2*vdd+0.45}
+.ic v(pair_b_pos)={3*vdd-1.2} v(pair_b_neg)={-2*vdd+0.45}
 
 .param t_ramp=9m t_stop=29m
 .csparam t_ramp={t_ramp} t_stop={t_stop}
