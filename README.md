@@ -119,6 +119,29 @@ corner: the wells of D1 and D2 lag each limiter step by 0.60 to 0.97 V, and at t
 cold corners the electrode stands up to 1.78 V above node3, and so above D3's
 n-well, after its select opens. Those stay open on the device-rating rows.
 
+## Operating conditions
+
+| Condition | Minimum | Typical | Maximum |
+|---|---|---|---|
+| vdd | 3.135 V | 3.3 V | 3.465 V |
+| vddl | 1.6 V | 1.8 V | 1.95 V |
+| temperature | 0 C | 27 C | 70 C |
+| clock, holding | | 2 kHz | |
+| clock, wake and actuate | | 5 kHz | |
+| load on each electrode | | 10 pF | |
+| clock stopped with a pair held | | | 60 ms |
+
+The clock must run whenever a pair is held, because the taps decay under the held
+electrodes once the pump stops, and the blocking elements and limiter switches then
+carry the difference. The clock-stop run (`make clockstop`, schematic) holds both
+pairs at 2 kHz, stops the clock and rates every device until 390 ms later. The first
+device to leave a rating that it held while the clock ran does so 64.8 ms after the
+stop at ss_hot and 183 ms after it at ff_hot (a limiter cell of tap_p2 whose keep
+devices forward-bias as the taps sink), so the clock may stop for at most 60 ms.
+Devices already outside their ratings while the clock runs (see the device-rating
+rows) are not counted in that figure. Enable low or reset releases both pairs before
+the pump stops, so a stopped clock with both pairs released is safe.
+
 ## Blocks
 
 | Block | Contents |
