@@ -139,8 +139,8 @@ device to leave a rating that it held while the clock ran does so 64.8 ms after 
 stop at ss_hot and 183 ms after it at ff_hot (a limiter cell of tap_p2 whose keep
 devices forward-bias as the taps sink), so the clock may stop for at most 60 ms.
 Devices already outside their ratings while the clock runs (see the device-rating
-rows) are not counted in that figure. Enable low or reset releases both pairs before
-the pump stops, so a stopped clock with both pairs released is safe.
+rows) are not counted in that figure. Enable low and reset release both pairs before
+they lower run. A stopped clock with both pairs released was not simulated.
 
 ## Blocks
 
