@@ -59,10 +59,15 @@ if slope_b > slope_mv_per_ms
 end
 echo "final_diff_v = $&final"
 echo "final_slope_mv_per_ms = $&slope_mv_per_ms"
-if slope_mv_per_ms le 30
-  echo "t90_ms = $&t90_ms"
+* a run that never charged the electrodes has no 90 % level to cross
+if final < 1
+  echo "wake: the electrodes end below 1 V of differential, so no t90 is given"
 else
-  echo "wake: a pair still moves by more than 30 mV/ms at the end, so no t90 is given"
+  if slope_mv_per_ms le 30
+    echo "t90_ms = $&t90_ms"
+  else
+    echo "wake: a pair still moves by more than 30 mV/ms at the end, so no t90 is given"
+  end
 end
 .endc
 .end
