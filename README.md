@@ -28,96 +28,36 @@ the g5v0d10v5 devices.
                   └─ ground_b, negative_on_b ────► muxn_b ─► pair_b_neg
 ```
 
-## Results at typical
+## Results
 
-The figures below come from `signoff sim signoff/hvgm.toml BENCH --corner tt`, on
-the schematic at 3.3 V, 27 C and typical models, with junction areas on every device
-and estimated wire loads on the taps and electrodes. No layout is drawn yet, so no
-figure is from an extracted netlist, and no figure is from the model, which is not
-built yet. The whole-run state of every row at every corner is what `make test`
-prints, and the open rows are in signoff/pending.
+Every figure below comes from one whole run of `make test` in a fresh clone (8 cores,
+empty HOME), on the schematic at the five locked corners, with junction areas on every
+device and estimated wire loads on the taps and electrodes. No layout is drawn yet, so
+no figure is from an extracted netlist, and the model is not built yet, so none is
+from the model. signoff/pending lists every row that is not met, with its reason.
 
-In the whole run of `make test` (every corner, schematic) the held differential lies
-between 13.5 V (ss_cold) and 15.1 V (ff_hot), the peak negative-side current is at
-most 1.36 uA over the corners, both supply ends and 12 mismatch samples, start-up
-takes 20.7 to 21.5 ms where it runs, and the ramp takes 9.8 to 10.2 ms. The run from
-zero at ss_hot stops at the first pump edge, and the device stress margin is negative
-at every corner (-5.47 V at ff_hot). The whole run took 29 minutes on 8 cores.
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| held differential (V) | at least 12 | 14.39 | 13.52 | 13.76 | 15.08 | 15.15 | latch |
+| ripple (mV) | at most 100 | 22.5 | 21.3 | 24.8 | 18.1 | 18.0 | latch |
+| latch power (nW) | at most 1000 at tt (stretch 400) | 47.5 | | | | | latch |
+| actuate time (ms) | at most 25 | 12.6 | 12.6 | 12.0 | 13.0 | 12.6 | actuate |
+| disturbance (mV) | at most 200 | 45.8 | none | none | none | 99.5 | actuate |
+| start-up t90 (ms) | at most 25 | 21.1 | 20.9 | 20.3 | FFCOLD_T90 | none | wake |
+| peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
+| device ratings, stress (V) | at least 0 | STRESS_ROW | | | | | stress |
+| device ratings, wake (V) | at least 0 | -0.51 | -0.72 | -0.47 | FFCOLD_WAKE_M | none | wake |
+| device ratings, held reset (V) | at least 0 | RESET_ROW | | | | | stress_reset |
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| held_typical | at least 12 V | 14.38 V | latch |
-| latch_power | at most 1000 nW (stretch 400 nW) | 44.4 nW | latch |
-| ripple | at most 100 mV | 26.5 mV | latch |
-| peak_negative_current | at most 5 uA | 1.17 uA at 3.465 V, 1.01 uA at 3.135 V | negpeak |
-| startup | at most 25 ms | 20.9 ms | wake |
-| actuate_time | at most 25 ms | 10.0 ms | actuate |
-| disturbance | at most 200 mV | 0 mV (see below) | actuate |
-| device_ratings | at least 0 V | -4.09 V (not met) | stress |
-| held_differential_stretch | at least 15 V | 14.38 V (not met) | latch |
-
-In the latch run the positive electrodes sit at 8.3 V and the negative ones at
--6.14 V, with tap_p3 at 9.11 V and tap_n2 at -6.38 V. They still rise by 5 mV or more
-over the 2 ms window (drift_mv), so the held differential is a lower bound.
-
-Pair b of the actuate run is still settling upward when pair a starts to ramp. It
-rises by 1.23 V over the ramp and never falls below its level at the ramp start, so
-the disturbance figure, its largest fall, reads 0 mV. A disturbance smaller than that
-rise would not be seen, so a run that starts pair b settled is still needed to bound
-the disturbance properly.
-
-The least margin of the stress run is a limiter gate in cell 1 of muxp after the pump is
-restarted (Vgs 9.6 V against 5.5 V); the other misses are the forward bias of the
-blocking-element wells, which the cross-coupled selectors hold only to within one
-threshold, and the drain junctions of the pump switches while the pump starts.
-
-### CPU time
-
-Each bench runs on one thread. The times were taken on 8 cores with four to six runs
-at once, so a run alone is somewhat faster.
-
-| Bench | Simulated | CPU time at tt | Budget |
-|---|---|---|---|
-| latch | 36 ms (20 ms at 5 kHz, 16 ms at 2 kHz) | 5.3 min | 2 min |
-| wake | 35 ms at 5 kHz from zero | 7.3 min | 3 min |
-| actuate | 36 ms at 5 kHz | 7.4 min | 3 min |
-| stress | 45 ms at 5 kHz, every node saved | 9.8 min | 4 min |
-| negpeak | 4.5 ms at 5 kHz, one supply end | 0.5 min | 20 s |
-
-Every macro bench is over its budget. The time goes into the clock edges: about 180
-timepoints each, from the chain of shifters, non-overlap delays and starved drivers
-that every edge sets off.
-
-## Crossed corners
-
-The locked corners pair slow transistors with low supply and fast with high. The
-shortest bench of each block was also run once, outside CI, at the crossings that the
-specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
-supply end against each temperature end, slow transistors at high supply and cold,
-fast at low supply and hot, and the passives against the transistors (ss with low R
-and C, ff with high). The figures below are from that run, on the schematic, before
-the last repairs to muxp's limiter cells and the second stage of pump_pos.
-
-| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) |
-|---|---|---|---|---|---|---|---|---|
-| sf, 3.135 V, 0 C | 13.51 | 20.7 | 38.5 | 0.87 | 8.94 | -5.91 | 17.75 | 9.41 |
-| sf, 3.465 V, 70 C | 14.90 | 14.2 | 121.6 | 1.02 | 9.90 | -6.43 | 17.75 | 10.39 |
-| fs, 3.135 V, 0 C | 13.56 | 21.4 | 38.1 | 0.96 | 8.94 | -5.91 | 18.75 | 9.40 |
-| fs, 3.465 V, 70 C | 15.20 | 26.8 | 59.9 | 1.13 | 9.90 | -6.54 | 19.75 | 10.37 |
-| ss, 3.465 V, 0 C | 15.11 | 18.7 | 51.0 | 0.97 | 9.95 | -6.59 | 16.75 | 10.40 |
-| ff, 3.135 V, 70 C | 13.51 | 24.7 | 61.9 | 1.05 | 8.88 | -5.81 | 20.75 | 9.39 |
-| ss, low R and C, 3.135 V, 0 C | 13.41 | 17.7 | 33.9 | 1.04 | 8.89 | -5.87 | 20.75 | 9.41 |
-| ff, high R and C, 3.465 V, 70 C | 15.26 | 24.4 | 91.5 | 0.96 | 9.94 | -6.53 | 17.75 | 10.38 |
-
-No block stopped working at a crossed corner, and the held differential, ripple and
-peak negative-side current meet their limits at every one. The latch power is a row
-at typical only and is listed for reference. The release takes at most 20.75 cycles,
-inside the sequencer's minimum of 32. The limiter bench drives ideal taps at
-3 VDD, so its largest Vds (10.40 V) is above what the pump delivers. The limiter
-bench also shows the device-rating misses of the locked corners at every crossed
-corner: the wells of D1 and D2 lag each limiter step by 0.60 to 0.97 V, and at the
-cold corners the electrode stands up to 1.78 V above node3, and so above D3's
-n-well, after its select opens. Those stay open on the device-rating rows.
+A held differential is given only while every electrode still rises over the 2 ms
+window (by 4.4 to 12.5 mV), so each is a lower bound. The disturbance is given only
+where pair b moves by at most 1 mV/ms before the ramp. Pair b starts from a preloaded
+charge, and at ss_cold, ss_hot and ff_cold it was still moving by 3.4, 8.9 and
+-2.1 mV/ms, because a held electrode settles against its own leakage with a time
+constant of tens of milliseconds. The largest deviation measured there anyway was 12,
+87 and 42 mV. The wake run at ff_hot stops with a timestep too small at 0.3 ms on a
+well node of pump_neg's stage-1 switches, so neither t90 nor its rating is measured
+there.
 
 ## Operating conditions
 
