@@ -130,7 +130,9 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        pair's ramp was measured (the electrode stays within 0.17 V above node3 at
        ff_hot). The muxn element is 1 / 1 with two 48 / 0.5 selectors to the
        cathode in series, sized for the start of a negative switch, the worst case
-       found (0.24 V at ff_hot). D1 and D2 still lag each limiter step.
+       found (0.24 V at ff_hot). D1 and D2 carry a MIM from well to anode, and
+       still lag the first dump of each limiter step by up to 0.76 V at tt, so
+       the rating rows stay open.
      - stress, stress_reset, wake (device ratings); muxp_actuate and muxn_wells
        (well bias per element)
    * - 15
@@ -170,9 +172,10 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        limiter latch device of cell 1 after the restart.
      - medium
      - The first switch toward the pump waits 16 cycles after run rises. The 9.6 V
-       is on a floating NMOS stack node of the limiter latch, set by the solver
+       was on a floating NMOS stack node of the limiter latch, set by the solver
        within one step at a clock edge, which the stress measurement now names
-       with its terminal voltages.
+       with its terminal voltages. Each such node is now pulled to a keep rail
+       while its devices are off.
      - stress (enable low and high); stress measurement listing
    * - 20
      - The disturbance is counted only as a fall while pair b still rises, so a
