@@ -45,7 +45,7 @@ from the model. signoff/pending lists every row that is not met, with its reason
 | disturbance (mV) | at most 200 | 45.8 | none | none | none | 99.5 | actuate |
 | start-up t90 (ms) | at most 25 | 21.1 | 20.9 | 20.3 | 21.9 | none | wake |
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
-| device ratings, stress (V) | at least 0 | STRESS_ROW | | | | | stress |
+| device ratings, stress (V) | at least 0 | -0.49 | -0.49 | -0.47 | -0.56 | -0.47 | stress |
 | device ratings, wake (V) | at least 0 | -0.51 | -0.72 | -0.47 | -0.55 | none | wake |
 | device ratings, held reset (V) | at least 0 | RESET_ROW | | | | | stress_reset |
 
