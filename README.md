@@ -59,6 +59,61 @@ constant of tens of milliseconds. The largest deviation measured there anyway wa
 well node of pump_neg's stage-1 switches, so neither t90 nor its rating is measured
 there.
 
+### CPU time
+
+Each run is one ngspice thread with KLU. The minutes below are each run's time from
+its deck to its last log line in the whole run above, with eight runs at once on 8
+cores (`run-times` over build/signoff/hvgm), so a run alone is faster.
+
+| Bench | Simulated | Runs | Minutes each | CPU minutes |
+|---|---|---|---|---|
+| latch | 12 ms at 2 kHz, static selects | 5 | 1.9 to 2.1 | 10.0 |
+| negpeak | 4.5 ms at 5 kHz | 34 | 0.8 to 1.2 | 37.5 |
+| actuate | 29 ms at 5 kHz | 5 | 10.7 to 11.5 | 54.8 |
+| wake | 40 ms at 5 kHz from zero, every node saved | 5 | 14.3 at most | 56.6 |
+| stress | 50 ms at 5 kHz, every node saved | 5 | STRESS_EACH | STRESS_SUM |
+| stress_reset | 86 ms at 5 kHz, 60 ms of it in reset | 5 | RESET_EACH | RESET_SUM |
+| planted fault | negpeak at every corner, both supply ends | 10 | FAULT_EACH | FAULT_SUM |
+| all | | | | TOTAL_SUM |
+
+The whole run took CI_MINUTES minutes on 8 cores. That is over the aim of
+100 CPU-minutes and the limit of 200, which the CI of a 2-core machine needs to land
+within its 120 minutes. A clock edge costs about 103 accepted timepoints and 560
+Newton iterations at tt in a static hold of the whole macro, 22 % fewer than before
+the phi rise of clock_gen was timed by a resistor. Most of what remains is set by the
+pump drivers' fast plate edges and the muxp limiter cells.
+
+## Crossed corners
+
+The locked corners pair slow transistors with low supply and fast with high. The
+shortest bench of each block was also run once, outside CI, at the crossings that the
+specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
+supply end against each temperature end, slow transistors at high supply and cold,
+fast at low supply and hot, and the passives against the transistors (ss with low R
+and C, ff with high). The figures below are from that run, on the schematic, before
+the last repairs to muxp's limiter cells and the second stage of pump_pos.
+
+| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) |
+|---|---|---|---|---|---|---|---|---|
+| sf, 3.135 V, 0 C | 13.51 | 20.7 | 38.5 | 0.87 | 8.94 | -5.91 | 17.75 | 9.41 |
+| sf, 3.465 V, 70 C | 14.90 | 14.2 | 121.6 | 1.02 | 9.90 | -6.43 | 17.75 | 10.39 |
+| fs, 3.135 V, 0 C | 13.56 | 21.4 | 38.1 | 0.96 | 8.94 | -5.91 | 18.75 | 9.40 |
+| fs, 3.465 V, 70 C | 15.20 | 26.8 | 59.9 | 1.13 | 9.90 | -6.54 | 19.75 | 10.37 |
+| ss, 3.465 V, 0 C | 15.11 | 18.7 | 51.0 | 0.97 | 9.95 | -6.59 | 16.75 | 10.40 |
+| ff, 3.135 V, 70 C | 13.51 | 24.7 | 61.9 | 1.05 | 8.88 | -5.81 | 20.75 | 9.39 |
+| ss, low R and C, 3.135 V, 0 C | 13.41 | 17.7 | 33.9 | 1.04 | 8.89 | -5.87 | 20.75 | 9.41 |
+| ff, high R and C, 3.465 V, 70 C | 15.26 | 24.4 | 91.5 | 0.96 | 9.94 | -6.53 | 17.75 | 10.38 |
+
+No block stopped working at a crossed corner, and the held differential, ripple and
+peak negative-side current meet their limits at every one. The latch power is a row
+at typical only and is listed for reference. The release takes at most 20.75 cycles,
+inside the sequencer's minimum of 32. The limiter bench drives ideal taps at
+3 VDD, so its largest Vds (10.40 V) is above what the pump delivers. The limiter
+bench also shows the device-rating misses of the locked corners at every crossed
+corner: the wells of D1 and D2 lag each limiter step by 0.60 to 0.97 V, and at the
+cold corners the electrode stands up to 1.78 V above node3, and so above D3's
+n-well, after its select opens. Those stay open on the device-rating rows.
+
 ## Operating conditions
 
 | Condition | Minimum | Typical | Maximum |
