@@ -47,7 +47,7 @@ from the model. signoff/pending lists every row that is not met, with its reason
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
 | device ratings, stress (V) | at least 0 | -0.49 | -0.49 | -0.47 | -0.56 | -0.47 | stress |
 | device ratings, wake (V) | at least 0 | -0.51 | -0.72 | -0.47 | -0.55 | none | wake |
-| device ratings, held reset (V) | at least 0 | RESET_ROW | | | | | stress_reset |
+| device ratings, held reset (V) | at least 0 | -0.49 | -0.49 | -0.47 | -0.57 | -0.60 | stress_reset |
 
 A held differential is given only while every electrode still rises over the 2 ms
 window (by 4.4 to 12.5 mV), so each is a lower bound. The disturbance is given only
