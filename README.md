@@ -70,13 +70,13 @@ cores (`run-times` over build/signoff/hvgm), so a run alone is faster.
 | latch | 12 ms at 2 kHz, static selects | 5 | 1.9 to 2.1 | 10.0 |
 | negpeak | 4.5 ms at 5 kHz | 34 | 0.8 to 1.2 | 37.5 |
 | actuate | 29 ms at 5 kHz | 5 | 10.7 to 11.5 | 54.8 |
-| wake | 40 ms at 5 kHz from zero, every node saved | 5 | 14.3 at most | 56.6 |
-| stress | 50 ms at 5 kHz, every node saved | 5 | STRESS_EACH | STRESS_SUM |
-| stress_reset | 86 ms at 5 kHz, 60 ms of it in reset | 5 | RESET_EACH | RESET_SUM |
-| planted fault | negpeak at every corner, both supply ends | 10 | FAULT_EACH | FAULT_SUM |
-| all | | | | TOTAL_SUM |
+| wake | 40 ms at 5 kHz from zero, every node saved | 5 | 13.8 to 14.3 (ff_hot stops after 0.2) | 56.6 |
+| stress | 50 ms at 5 kHz, every node saved | 5 | 17.3 to 19.2 | 91.5 |
+| stress_reset | 86 ms at 5 kHz, 60 ms of it in reset | 5 | 18.2 to 20.3 | 97.7 |
+| planted fault | negpeak at every corner, both supply ends | 10 | 105 s of wall time for all ten | about 10 |
+| all | | | | about 358 |
 
-The whole run took CI_MINUTES minutes on 8 cores. That is over the aim of
+The whole run took 57 minutes on 8 cores. That is over the aim of
 100 CPU-minutes and the limit of 200, which the CI of a 2-core machine needs to land
 within its 120 minutes. A clock edge costs about 103 accepted timepoints and 560
 Newton iterations at tt in a static hold of the whole macro, 22 % fewer than before
