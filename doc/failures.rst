@@ -324,9 +324,25 @@ irreversible flag of d_cosim. The shim accepts a step back within one tick, so t
 sequencer now runs on a 1 us tick, set by the co-simulation wrapper, which is far
 finer than its 200 us clock period.
 
-Start-up from zero at ss_hot (open)
------------------------------------
+Start-up from zero stops at an early pump edge (open at ff_hot)
+---------------------------------------------------------------
 
-The wake run from zero stops at ss_hot with a timestep too small at the first pump
-edge, 1 ms into the run. The same edge passes at the other four corners. It stays on
-the start-up row until the start-up of the pump and muxp from zero is made robust.
+The wake run from zero stopped with a timestep too small at an early pump edge: at
+ss_hot in the first cut, and at tt once the sequencer started the pump at the first
+clock edge in reset, with the stage-1 switch body nodes of both pumps moving fastest.
+Switch wells that follow their terminals removed it at tt, ss_cold, ss_hot and
+ff_cold (t90 20.3 to 21.9 ms in the whole run). At ff_hot the run still stops at
+0.3 ms, now on a well node of pump_neg's stage-1 switches, so that corner has no
+start-up figure. The wake bench also gives no t90 when the electrodes end below 1 V
+of differential, because an aborted run had printed -0.5 ms.
+
+Held pair settles slowly against its leakage
+--------------------------------------------
+
+The actuate bench preloads pair b and needs it to move by at most 1 mV/ms before
+pair a ramps. A held electrode settles where its blocking element's subthreshold
+current equals its leakage, with a time constant of nVt C / I, tens of
+milliseconds at 10 to 30 pA. Preloads that suit tt leave pair b moving by 2 to 9 mV/ms
+at ss_cold, ss_hot and ff_cold after 9 ms, so no disturbance is given there. Cutting
+the release switches' leakage (above) lengthens that time constant but lowers the
+drift of a pair above its level.

@@ -34,7 +34,11 @@ Every figure below comes from one whole run of `make test` in a fresh clone (8 c
 empty HOME), on the schematic at the five locked corners, with junction areas on every
 device and estimated wire loads on the taps and electrodes. No layout is drawn yet, so
 no figure is from an extracted netlist, and the model is not built yet, so none is
-from the model. signoff/pending lists every row that is not met, with its reason.
+from the model. That run ended in SIGNOFF FAIL, because the pending list of that
+clone still held older reasons and had no rows for device_ratings_wake and
+device_ratings_reset, which are listed now with the figures below. signoff/pending
+lists every row that is not met, with its reason. The stretch row of 15 V is missed
+at ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
