@@ -1,24 +1,7 @@
 latch: both pairs held at tap_p3 and tap_n2, 2 kHz clock
 .include $ROOT/benches/macro.spice
 .include $ROOT/benches/supplies_charged.spice
-.include $ROOT/benches/hold_b.spice
-
-* a hold needs no acting logic, so run, pair a's selects and negative switch are
-* held static through the vddl buffers as the sequencer holds them
-vrun run_source 0 {vddl}
-rrun run_source run_in 1k
-xbuffer_run run_in run vddl 0 buffer_vddl
-xbuffer_sa1 hold_b select_a1 vddl 0 buffer_vddl
-xbuffer_sa2 hold_b select_a2 vddl 0 buffer_vddl
-xbuffer_sa3 hold_b select_a3 vddl 0 buffer_vddl
-xbuffer_na hold_b negative_on_a vddl 0 buffer_vddl
-xbuffer_ra open_b release_a vddl 0 buffer_vddl
-xbuffer_ga open_b ground_a vddl 0 buffer_vddl
-
-* The electrodes start below their settled levels at every corner and charge toward
-* them, so a figure taken while every electrode still rises is a lower bound.
-.ic v(pair_a_pos)={3*vdd-2.2} v(pair_b_pos)={3*vdd-2.2}
-.ic v(pair_a_neg)={-2*vdd+0.8} v(pair_b_neg)={-2*vdd+0.8}
+.include $ROOT/benches/hold_both.spice
 
 * trtol stays at 1, as XSPICE sets it in the benches with the sequencer, because the
 * default of 7 moved power by 4 % and ripple by 5 % in this bench at tt
