@@ -2,13 +2,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sequencer.sv
 COSIM := build/rtl/sequencer_cosim.vvp
 
-.PHONY: all netlists rtl test clean crossed clockstop
+.PHONY: all netlists rtl test clean crossed clockstop layout
 
 all: netlists rtl
 	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
@@ -31,6 +32,18 @@ $(COSIM): benches/sequencer_cosim.sv $(RTL)
 
 clean:
 	rm -rf build
+
+# muxn_core drawn by Magic, and its picture in doc/
+layout: build/layout/muxn_core.gds doc/muxn_core.png
+
+build/layout/muxn_core.gds: layout/muxn.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/muxn.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+doc/muxn_core.png: build/layout/muxn_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 CONFIGS := signoff/hvgm.toml
 

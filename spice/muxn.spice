@@ -1,5 +1,25 @@
 .subckt muxn ground negative vdd vddl vss tap_n1 tap_n2 electrode
+xcore ground negative vdd vddl vss tap_n1 tap_n2 electrode block_well muxn_core
 
+* well junctions of the drawn core, which extraction does not produce
+* The core has one deep n-well at vss, its n-well covering all but three isolated
+* p-wells, which reach 1.03 um or more inside its edge. Outlines are in um.
+
+* deep n-well 55.2 x 42.25
+xdeep vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=2332.2 perim=194.9
+
+* p-well of mn_block, 12.81 x 13.2
+xwell_block block_well vss well_pw2nd area=169.09 perim=52.02
+
+* p-well at tap_n2 (mn_sink, mn_drive and mn_shift_down of the sink gate), 40.25 x 3.2
+xwell_sink tap_n2 vss well_pw2nd area=128.8 perim=86.9
+
+* p-well at tap_n1 (both mn_shift_down to tap_n1 and the release mn_drive), 51.5 x 3.2
+xwell_ground tap_n1 vss well_pw2nd area=164.8 perim=109.4
+
+.ends
+
+.subckt muxn_core ground negative vdd vddl vss tap_n1 tap_n2 electrode block_well
 * ground path, S0 gate at tap_n1 while ground is asserted
 xup_ground ground ground_vdd ground_vddb vddl vdd vss mn_shift_up
 xdown_ground ground_vdd ground_vddb ground_n1 ground_n1b vdd vss tap_n1 vss mn_shift_down
@@ -18,32 +38,4 @@ xdrive_sink sink_off sink_gate tap_n1 tap_n2 vss mn_drive
 
 xsink sink_gate sink_drain sink_source tap_n2 vss mn_sink
 xblock electrode sink_drain block_well mn_block
-
-* well junctions of the drawn cells, which extraction does not produce
-* Every isolated p-well sits in its own deep n-well at vss. Its n-well ring reaches from
-* 0.4 um outside to 1.03 um inside the deep n-well edge, and the devices stay 0.34 um
-* inside the ring. Outlines are in um, the p-well inside the ring first.
-
-* mn_block, p-well 20 x 14, deep n-well 22.1 x 16.1
-xwell_block block_well vss well_pw2nd area=280 perim=68
-xdeep_block vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=355.8 perim=76.4
-
-* mn_sink, p-well 5 x 4, deep n-well 7.1 x 6.1
-xwell_sink tap_n2 vss well_pw2nd area=20 perim=18
-xdeep_sink vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=43.3 perim=26.4
-
-* mn_drive, p-well 23 x 4, deep n-well 25.1 x 6.1
-xwell_drive_sink tap_n2 vss well_pw2nd area=92 perim=54
-xdeep_drive_sink vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=153.1 perim=62.4
-xwell_drive_release tap_n1 vss well_pw2nd area=92 perim=54
-xdeep_drive_release vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=153.1 perim=62.4
-
-* mn_shift_down, p-well 13 x 5.5, deep n-well 15.1 x 7.6
-xwell_down_sink tap_n2 vss well_pw2nd area=71.5 perim=37
-xdeep_down_sink vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=114.8 perim=45.4
-xwell_down_ground tap_n1 vss well_pw2nd area=71.5 perim=37
-xdeep_down_ground vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=114.8 perim=45.4
-xwell_down_negative tap_n1 vss well_pw2nd area=71.5 perim=37
-xdeep_down_negative vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=114.8 perim=45.4
-
 .ends

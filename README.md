@@ -32,9 +32,11 @@ the g5v0d10v5 devices.
 
 Every figure below comes from one whole run of `make test` in a fresh clone (8 cores,
 empty HOME), on the schematic at the five locked corners, with junction areas on every
-device and estimated wire loads on the taps and electrodes. No layout is drawn yet, so
-no figure is from an extracted netlist, and the model is not built yet, so none is
-from the model. That run ended in SIGNOFF FAIL, because the pending list of that
+device and estimated wire loads on the taps and electrodes. Only muxn's core is drawn
+(see Layout) and it is not yet simulated, so no figure is from an extracted netlist,
+and the model is not built yet, so none is from the model. The run took muxn's well
+junctions from the earlier outlines of one deep n-well a cell, which were larger than
+the drawn ones. That run ended in SIGNOFF FAIL, because the pending list of that
 clone still held older reasons and had no rows for device_ratings_wake and
 device_ratings_reset, which are listed now with the figures below. signoff/pending
 lists every row that is not met, with its reason. The stretch row of 15 V is missed
@@ -156,6 +158,41 @@ diode instance in the block above them (muxp, muxn), sized from the drawn outlin
 a comment beside it gives. Isolated p-wells use the kit's rs-free p-well junction
 through spice/wells.spice.
 
+## Layout
+
+muxn_core holds every device of muxn (mn_shift_up twice, mn_shift_down three times,
+mn_drive twice, mn_release, mn_sink and mn_block), and muxn instances it beside the
+junctions of its wells. layout/muxn.tcl draws it in Magic, calling the kit's own
+procedures for the res_high_po segments and the MIM capacitors. `make layout` writes
+build/layout/muxn_core.mag and muxn_core.gds and the picture doc/muxn_core.png.
+
+![muxn_core](doc/muxn_core.png)
+
+The devices stand in six rows, with a met2 routing channel between each two and met3
+spines in a corridor on the left. The four rows of the negative domains share one
+deep n-well at vss. Its n-well covers all of it but three isolated p-wells, at tap_n1
+(the shifters of ground and negative and the release drive), at tap_n2 (the sink
+shifter, the sink drive and S1) and at block_well (the blocking element), and holds the
+PMOS of the negative domains. The two rows of the vdd side lie outside the deep n-well,
+their PMOS in n-wells at vdd and vddl. R_N (left) and R_0 (right) are serpentines of the
+schematic's 25 segments of 0.35 x 53 um, joined on met1. The MIM capacitors lie over the
+rows. Shifter pairs of 1 and 2 um are split into two fingers each and placed ABBA, and
+the 0.42 um pairs are mirrored about their shared source. The outlines of the wells
+are given beside their junction instances in spice/muxn.spice.
+
+| Port | Metal | Net of muxn |
+|---|---|---|
+| ground, negative, vdd, vddl, vss, tap_n1, tap_n2, electrode | met2 | the same |
+| block_well | met2 | the p-well of mn_block, for its junction to the deep n-well |
+
+A configuration of kind analog that lists muxn_core alone gives these results:
+
+| Check | Result |
+|---|---|
+| size | 123.76 x 71.96 um, 8906 um2 |
+| drc, the kit's KLayout deck and Magic's full rules | no violation |
+| lvs, Magic and netgen | 113 devices and 9 ports match |
+
 ## Ports
 
 | Port | Direction | Level | Function |
@@ -217,10 +254,12 @@ signoff/pending, which the test command prints.
 | `make test` | the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/, and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
+| `make layout` | draws muxn_core in Magic (build/layout/) and its picture doc/muxn_core.png |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
-The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys
-and signoff, with the SKY130 PDK under PDK_ROOT. Python 3 runs the stress script and
+The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
+Magic, KLayout (its Python module draws the picture) and signoff, with the SKY130 PDK
+under PDK_ROOT. Python 3 runs the stress script and
 its tests (numpy, pytest).
 
 ## Layout of the repository
@@ -228,6 +267,7 @@ its tests (numpy, pytest).
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
+| layout/ | the Magic script of muxn_core and the script of its picture |
 | spice/ | the blocks above the leaves and the analog top hvgm |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
@@ -235,4 +275,4 @@ its tests (numpy, pytest).
 | sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop) |
 | tests/ | unit tests of the scripts, with their own inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the review table and the design failures |
+| doc/ | the review table, the design failures and the picture of muxn_core (made by `make layout`) |
