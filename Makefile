@@ -33,14 +33,20 @@ $(COSIM): benches/sequencer_cosim.sv $(RTL)
 clean:
 	rm -rf build
 
-# muxn_core drawn by Magic, and its picture in doc/
-layout: build/layout/muxn_core.gds doc/muxn_core.png
+# muxn_core drawn by Magic, the muxp leaves drawn so far, and the picture in doc/
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/muxn_core.gds: layout/muxn.tcl
+layout: build/layout/muxn_core.gds build/layout/mp_shift_in.gds doc/muxn_core.png
+
+build/layout/muxn_core.gds: layout/muxn.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/muxn.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/muxn.tcl < /dev/null > build/layout/muxn.log 2>&1
+	@test -s $@ || { tail -20 build/layout/muxn.log; exit 1; }
+
+build/layout/mp_shift_in.gds: layout/muxp.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/muxp.tcl < /dev/null > build/layout/muxp.log 2>&1
+	@test -s $@ || { tail -20 build/layout/muxp.log; exit 1; }
 
 doc/muxn_core.png: build/layout/muxn_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@

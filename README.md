@@ -163,8 +163,10 @@ through spice/wells.spice.
 muxn_core holds every device of muxn (mn_shift_up twice, mn_shift_down three times,
 mn_drive twice, mn_release, mn_sink and mn_block), and muxn instances it beside the
 junctions of its wells. layout/muxn.tcl draws it in Magic, calling the kit's own
-procedures for the res_high_po segments and the MIM capacitors. `make layout` writes
-build/layout/muxn_core.mag and muxn_core.gds and the picture doc/muxn_core.png.
+procedures for the res_high_po segments and the MIM capacitors, and layout/draw.tcl
+holds the transistor strips, taps and routing that both layout scripts share.
+`make layout` writes build/layout/muxn_core.mag and muxn_core.gds and the picture
+doc/muxn_core.png.
 
 ![muxn_core](doc/muxn_core.png)
 
@@ -185,13 +187,20 @@ are given beside their junction instances in spice/muxn.spice.
 | ground, negative, vdd, vddl, vss, tap_n1, tap_n2, electrode | met2 | the same |
 | block_well | met2 | the p-well of mn_block, for its junction to the deep n-well |
 
-A configuration of kind analog that lists muxn_core alone gives these results:
+The leaves of muxp that will not change are drawn too, each by its own procedure in
+layout/muxp.tcl, but are not yet placed in a core. mp_shift_up is drawn twice, with its
+keepers in a p-well at mid_body over a deep n-well at top (as xup3b uses it), and as
+mp_shift_up_substrate with its keepers in the substrate (as xup2 and xup3a use it, with
+mid_body joined to bot_body).
 
-| Check | Result |
-|---|---|
-| size | 123.76 x 71.96 um, 8906 um2 |
-| drc, the kit's KLayout deck and Magic's full rules | no violation |
-| lvs, Magic and netgen | 113 devices and 9 ports match |
+Configurations of kind analog that list these cells alone give these results:
+
+| Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
+|---|---|---|---|---|
+| muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
+| mp_shift_in | 14.21 x 11.37 | 162 | no violation | 6 devices and 6 ports match |
+| mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
+| mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
 
 ## Ports
 
@@ -254,7 +263,7 @@ signoff/pending, which the test command prints.
 | `make test` | the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/, and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
-| `make layout` | draws muxn_core in Magic (build/layout/) and its picture doc/muxn_core.png |
+| `make layout` | draws muxn_core and the muxp leaves mp_shift_in and mp_shift_up in Magic (build/layout/), and the picture doc/muxn_core.png |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
@@ -267,7 +276,7 @@ its tests (numpy, pytest).
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| layout/ | the Magic script of muxn_core and the script of its picture |
+| layout/ | the Magic scripts of muxn_core and of the muxp leaves, their shared drawing procedures, and the script of the picture |
 | spice/ | the blocks above the leaves and the analog top hvgm |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
