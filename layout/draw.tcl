@@ -1,3 +1,6 @@
+drc off
+snap internal
+
 proc on_grid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -152,4 +155,27 @@ proc begin {cell} {
     load $cell
     box 0 0 0 0
     foreach name {pins track reach ends} { array unset ::$name }
+}
+
+# met3 spines at the given x, each through every track of its net
+proc spines {columns} {
+    dict for {net x} $columns {
+        set ys {}
+        dict for {name nets} $::channels {
+            if {$net in $nets} { lappend ys $::track($name,$net) }
+        }
+        spine $x {*}$ys
+    }
+}
+
+# every track of every channel, then the spines
+proc route {columns} {
+    dict for {name nets} $::channels {
+        foreach net $nets {
+            set extra {}
+            if {[dict exists $columns $net]} { lappend extra [dict get $columns $net] }
+            track $net $name $::track($name,$net) {*}$extra
+        }
+    }
+    spines $columns
 }

@@ -3,8 +3,6 @@ source [file join [file dirname [info script]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain muxn_*]
-drc off
-snap internal
 
 kitcell muxn_segment sky130_fd_pr__res_high_po_0p35 {w 0.35 l 53 guard 0}
 kitcell muxn_cap_3 sky130_fd_pr__cap_mim_m3_1 {w 3 l 3}
@@ -13,7 +11,9 @@ kitcell muxn_cap_30 sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 
 begin muxn_core
 
-# channels, bottom up, one met2 track a net
+# Channels, bottom up, one met2 track a net. Within a channel a drop that rises
+# from the row below must end under any drop that falls from the row above at the
+# same x, because the two nets would merge with no DRC error.
 set channels {
     Cb {block.stack block_well down_sink.reset down_sink.set electrode sink_drain sink_gate sink_off sink_on tap_n1 vss}
     C0 {negative_n1b negative_n1 electrode sink_on sink_off tap_n2 sink_drain down_sink.set down_sink.reset sink_gate sink_source}
@@ -25,6 +25,7 @@ set channels {
 }
 set pitch 0.6
 
+# each row clears its gate contacts, 0.45 um over the diffusion
 set row(D0) 0
 channel Cb [expr {-0.8 - $pitch * ([llength [dict get $channels Cb]] - 1)}]
 set row(D1) [expr {[channel C0 [expr {$row(D0) + 12.45 + 0.6}]] + 0.7}]
@@ -210,22 +211,7 @@ set columns {
     sink_drain 10 release_gate 10 negative.inb 11 negative_vddb 12
     down_ground.set 13 down_ground.reset 14 down_negative.set 15 down_negative.reset 16
 }
-proc column {net} { return [expr {-1.2 - 0.8 * [dict get $::columns $net]}] }
-
-dict for {name nets} $channels {
-    foreach net $nets {
-        set extra {}
-        if {[dict exists $columns $net]} { lappend extra [column $net] }
-        track $net $name $track($name,$net) {*}$extra
-    }
-}
-dict for {net k} $columns {
-    set ys {}
-    dict for {name nets} $channels {
-        if {$net in $nets} { lappend ys $track($name,$net) }
-    }
-    spine [column $net] {*}$ys
-}
+route [dict map {net k} $columns {expr {-1.2 - 0.8 * $k}}]
 
 foreach {net channel} {
     ground C4 negative C4 vdd C5 vddl C5 vss C3 tap_n1 C1 tap_n2 C0 electrode C2 block_well Cb

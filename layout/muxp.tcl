@@ -3,32 +3,9 @@ source [file join [file dirname [info script]] draw.tcl]
 file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain mp_*]
-drc off
-snap internal
 
 set pitch 0.6
 set gap 1.2
-
-proc spines {columns} {
-    dict for {net x} $columns {
-        set ys {}
-        dict for {name nets} $::channels {
-            if {$net in $nets} { lappend ys $::track($name,$net) }
-        }
-        spine $x {*}$ys
-    }
-}
-
-proc route {columns} {
-    dict for {name nets} $::channels {
-        foreach net $nets {
-            set extra {}
-            if {[dict exists $columns $net]} { lappend extra [dict get $columns $net] }
-            track $net $name $::track($name,$net) {*}$extra
-        }
-    }
-    spines $columns
-}
 
 # NMOS in the substrate below, PMOS in n-wells at vddl and vdd above
 proc mp_shift_in {} {
