@@ -3,7 +3,7 @@ xcore ground negative vdd vddl vss tap_n1 tap_n2 electrode block_well muxn_core
 
 * well junctions of the drawn core, which extraction does not produce
 * The core has one deep n-well at vss, its n-well covering all but three isolated
-* p-wells, which reach 1.03 um or more inside its edge. Outlines are in um.
+* p-wells, each at least 1.03 um inside its edge. Outlines are in um.
 
 * deep n-well 55.2 x 42.25
 xdeep vss vss sky130_fd_pr__model__parasitic__diode_ps2dn area=2332.2 perim=194.9

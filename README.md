@@ -187,8 +187,9 @@ are given beside their junction instances in spice/muxn.spice.
 | ground, negative, vdd, vddl, vss, tap_n1, tap_n2, electrode | met2 | the same |
 | block_well | met2 | the p-well of mn_block, for its junction to the deep n-well |
 
-The leaves of muxp that will not change are drawn too, each by its own procedure in
-layout/muxp.tcl, but are not yet placed in a core. mp_shift_up is drawn twice, with its
+The muxp leaves mp_shift_in and mp_shift_up are drawn too, each by its own procedure
+in layout/muxp.tcl, with their pairs placed in the same way, but are not yet placed in
+a core. mp_shift_up is drawn twice, with its
 keepers in a p-well at mid_body over a deep n-well at top (as xup3b uses it), and as
 mp_shift_up_substrate with its keepers in the substrate (as xup2 and xup3a use it, with
 mid_body joined to bot_body).
