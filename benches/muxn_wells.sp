@@ -19,16 +19,16 @@ vnb negative_b_source 0 {vddl}
 .tran 1u {t_stop} 0 20u
 .control
 save pair_a_neg pair_b_neg xhvgm.tap_n1 xhvgm.tap_n2
-+ xhvgm.xmuxn_a.block_well xhvgm.xmuxn_a.sink_drain xhvgm.xmuxn_a.sink_source xhvgm.xmuxn_a.sink_gate
-+ xhvgm.xmuxn_a.release_gate xhvgm.xmuxn_a.xdrive_sink.pull_down xhvgm.xmuxn_a.xdrive_release.pull_down
-+ xhvgm.xmuxn_a.sink_on xhvgm.xmuxn_a.sink_off xhvgm.xmuxn_a.xdown_sink.set xhvgm.xmuxn_a.xdown_sink.reset
-+ xhvgm.xmuxn_a.ground_n1 xhvgm.xmuxn_a.ground_n1b xhvgm.xmuxn_a.xdown_ground.set xhvgm.xmuxn_a.xdown_ground.reset
-+ xhvgm.xmuxn_a.negative_n1 xhvgm.xmuxn_a.negative_n1b xhvgm.xmuxn_a.xdown_negative.set xhvgm.xmuxn_a.xdown_negative.reset
-+ xhvgm.xmuxn_b.block_well xhvgm.xmuxn_b.sink_drain xhvgm.xmuxn_b.sink_source xhvgm.xmuxn_b.sink_gate
-+ xhvgm.xmuxn_b.release_gate xhvgm.xmuxn_b.xdrive_sink.pull_down xhvgm.xmuxn_b.xdrive_release.pull_down
-+ xhvgm.xmuxn_b.sink_on xhvgm.xmuxn_b.sink_off xhvgm.xmuxn_b.xdown_sink.set xhvgm.xmuxn_b.xdown_sink.reset
-+ xhvgm.xmuxn_b.ground_n1 xhvgm.xmuxn_b.ground_n1b xhvgm.xmuxn_b.xdown_ground.set xhvgm.xmuxn_b.xdown_ground.reset
-+ xhvgm.xmuxn_b.negative_n1 xhvgm.xmuxn_b.negative_n1b xhvgm.xmuxn_b.xdown_negative.set xhvgm.xmuxn_b.xdown_negative.reset
++ xhvgm.xmuxn_a.block_well xhvgm.xmuxn_a.xcore.sink_drain xhvgm.xmuxn_a.xcore.sink_source xhvgm.xmuxn_a.xcore.sink_gate
++ xhvgm.xmuxn_a.xcore.release_gate xhvgm.xmuxn_a.xcore.xdrive_sink.pull_down xhvgm.xmuxn_a.xcore.xdrive_release.pull_down
++ xhvgm.xmuxn_a.xcore.sink_on xhvgm.xmuxn_a.xcore.sink_off xhvgm.xmuxn_a.xcore.xdown_sink.set xhvgm.xmuxn_a.xcore.xdown_sink.reset
++ xhvgm.xmuxn_a.xcore.ground_n1 xhvgm.xmuxn_a.xcore.ground_n1b xhvgm.xmuxn_a.xcore.xdown_ground.set xhvgm.xmuxn_a.xcore.xdown_ground.reset
++ xhvgm.xmuxn_a.xcore.negative_n1 xhvgm.xmuxn_a.xcore.negative_n1b xhvgm.xmuxn_a.xcore.xdown_negative.set xhvgm.xmuxn_a.xcore.xdown_negative.reset
++ xhvgm.xmuxn_b.block_well xhvgm.xmuxn_b.xcore.sink_drain xhvgm.xmuxn_b.xcore.sink_source xhvgm.xmuxn_b.xcore.sink_gate
++ xhvgm.xmuxn_b.xcore.release_gate xhvgm.xmuxn_b.xcore.xdrive_sink.pull_down xhvgm.xmuxn_b.xcore.xdrive_release.pull_down
++ xhvgm.xmuxn_b.xcore.sink_on xhvgm.xmuxn_b.xcore.sink_off xhvgm.xmuxn_b.xcore.xdown_sink.set xhvgm.xmuxn_b.xcore.xdown_sink.reset
++ xhvgm.xmuxn_b.xcore.ground_n1 xhvgm.xmuxn_b.xcore.ground_n1b xhvgm.xmuxn_b.xcore.xdown_ground.set xhvgm.xmuxn_b.xcore.xdown_ground.reset
++ xhvgm.xmuxn_b.xcore.negative_n1 xhvgm.xmuxn_b.xcore.negative_n1b xhvgm.xmuxn_b.xcore.xdown_negative.set xhvgm.xmuxn_b.xcore.xdown_negative.reset
 
 * forward bias of a p-well over an n+ node, worst over the run, and the larger of two
 define forward(well, node) vecmax(well - node)
@@ -56,23 +56,23 @@ let well_b = v(xhvgm.xmuxn_b.block_well) * window - 9 * (1 - window)
 
 * blocking elements against the electrode, sink_drain and the deep n-well at vss
 let block_a_v = higher(higher(forward(well_a, v(pair_a_neg)),
-+ forward(well_a, v(xhvgm.xmuxn_a.sink_drain))), vecmax(well_a))
++ forward(well_a, v(xhvgm.xmuxn_a.xcore.sink_drain))), vecmax(well_a))
 let block_b_v = higher(higher(forward(well_b, v(pair_b_neg)),
-+ forward(well_b, v(xhvgm.xmuxn_b.sink_drain))), vecmax(well_b))
++ forward(well_b, v(xhvgm.xmuxn_b.xcore.sink_drain))), vecmax(well_b))
 echo "block_a_forward_v = $&block_a_v"
 echo "block_b_forward_v = $&block_b_v"
 
 * p-wells at tap_n2: S1, its drive and its shifter
 let tap_n2 = v(xhvgm.tap_n2) * window - 9 * (1 - window)
 let tap_n1 = v(xhvgm.tap_n1) * window - 9 * (1 - window)
-let sink_a_v = higher(forward(tap_n2, v(xhvgm.xmuxn_a.sink_drain)), forward(tap_n2, v(xhvgm.xmuxn_a.sink_source)))
-let sink_b_v = higher(forward(tap_n2, v(xhvgm.xmuxn_b.sink_drain)), forward(tap_n2, v(xhvgm.xmuxn_b.sink_source)))
-let drive_sink_a_v = higher(forward(tap_n2, v(xhvgm.xmuxn_a.sink_gate)), forward(tap_n2, v(xhvgm.xmuxn_a.xdrive_sink.pull_down)))
-let drive_sink_b_v = higher(forward(tap_n2, v(xhvgm.xmuxn_b.sink_gate)), forward(tap_n2, v(xhvgm.xmuxn_b.xdrive_sink.pull_down)))
-let shift_sink_a_v = higher(higher(forward(tap_n2, v(xhvgm.xmuxn_a.sink_on)), forward(tap_n2, v(xhvgm.xmuxn_a.sink_off))),
-+ higher(forward(tap_n2, v(xhvgm.xmuxn_a.xdown_sink.set)), forward(tap_n2, v(xhvgm.xmuxn_a.xdown_sink.reset))))
-let shift_sink_b_v = higher(higher(forward(tap_n2, v(xhvgm.xmuxn_b.sink_on)), forward(tap_n2, v(xhvgm.xmuxn_b.sink_off))),
-+ higher(forward(tap_n2, v(xhvgm.xmuxn_b.xdown_sink.set)), forward(tap_n2, v(xhvgm.xmuxn_b.xdown_sink.reset))))
+let sink_a_v = higher(forward(tap_n2, v(xhvgm.xmuxn_a.xcore.sink_drain)), forward(tap_n2, v(xhvgm.xmuxn_a.xcore.sink_source)))
+let sink_b_v = higher(forward(tap_n2, v(xhvgm.xmuxn_b.xcore.sink_drain)), forward(tap_n2, v(xhvgm.xmuxn_b.xcore.sink_source)))
+let drive_sink_a_v = higher(forward(tap_n2, v(xhvgm.xmuxn_a.xcore.sink_gate)), forward(tap_n2, v(xhvgm.xmuxn_a.xcore.xdrive_sink.pull_down)))
+let drive_sink_b_v = higher(forward(tap_n2, v(xhvgm.xmuxn_b.xcore.sink_gate)), forward(tap_n2, v(xhvgm.xmuxn_b.xcore.xdrive_sink.pull_down)))
+let shift_sink_a_v = higher(higher(forward(tap_n2, v(xhvgm.xmuxn_a.xcore.sink_on)), forward(tap_n2, v(xhvgm.xmuxn_a.xcore.sink_off))),
++ higher(forward(tap_n2, v(xhvgm.xmuxn_a.xcore.xdown_sink.set)), forward(tap_n2, v(xhvgm.xmuxn_a.xcore.xdown_sink.reset))))
+let shift_sink_b_v = higher(higher(forward(tap_n2, v(xhvgm.xmuxn_b.xcore.sink_on)), forward(tap_n2, v(xhvgm.xmuxn_b.xcore.sink_off))),
++ higher(forward(tap_n2, v(xhvgm.xmuxn_b.xcore.xdown_sink.set)), forward(tap_n2, v(xhvgm.xmuxn_b.xcore.xdown_sink.reset))))
 echo "sink_a_forward_v = $&sink_a_v"
 echo "sink_b_forward_v = $&sink_b_v"
 echo "drive_sink_a_forward_v = $&drive_sink_a_v"
@@ -81,16 +81,16 @@ echo "shift_sink_a_forward_v = $&shift_sink_a_v"
 echo "shift_sink_b_forward_v = $&shift_sink_b_v"
 
 * p-wells at tap_n1: S0's drive and the ground and negative shifters
-let drive_release_a_v = higher(forward(tap_n1, v(xhvgm.xmuxn_a.release_gate)), forward(tap_n1, v(xhvgm.xmuxn_a.xdrive_release.pull_down)))
-let drive_release_b_v = higher(forward(tap_n1, v(xhvgm.xmuxn_b.release_gate)), forward(tap_n1, v(xhvgm.xmuxn_b.xdrive_release.pull_down)))
-let shift_ground_a_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_a.ground_n1)), forward(tap_n1, v(xhvgm.xmuxn_a.ground_n1b))),
-+ higher(forward(tap_n1, v(xhvgm.xmuxn_a.xdown_ground.set)), forward(tap_n1, v(xhvgm.xmuxn_a.xdown_ground.reset))))
-let shift_ground_b_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_b.ground_n1)), forward(tap_n1, v(xhvgm.xmuxn_b.ground_n1b))),
-+ higher(forward(tap_n1, v(xhvgm.xmuxn_b.xdown_ground.set)), forward(tap_n1, v(xhvgm.xmuxn_b.xdown_ground.reset))))
-let shift_negative_a_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_a.negative_n1)), forward(tap_n1, v(xhvgm.xmuxn_a.negative_n1b))),
-+ higher(forward(tap_n1, v(xhvgm.xmuxn_a.xdown_negative.set)), forward(tap_n1, v(xhvgm.xmuxn_a.xdown_negative.reset))))
-let shift_negative_b_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_b.negative_n1)), forward(tap_n1, v(xhvgm.xmuxn_b.negative_n1b))),
-+ higher(forward(tap_n1, v(xhvgm.xmuxn_b.xdown_negative.set)), forward(tap_n1, v(xhvgm.xmuxn_b.xdown_negative.reset))))
+let drive_release_a_v = higher(forward(tap_n1, v(xhvgm.xmuxn_a.xcore.release_gate)), forward(tap_n1, v(xhvgm.xmuxn_a.xcore.xdrive_release.pull_down)))
+let drive_release_b_v = higher(forward(tap_n1, v(xhvgm.xmuxn_b.xcore.release_gate)), forward(tap_n1, v(xhvgm.xmuxn_b.xcore.xdrive_release.pull_down)))
+let shift_ground_a_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_a.xcore.ground_n1)), forward(tap_n1, v(xhvgm.xmuxn_a.xcore.ground_n1b))),
++ higher(forward(tap_n1, v(xhvgm.xmuxn_a.xcore.xdown_ground.set)), forward(tap_n1, v(xhvgm.xmuxn_a.xcore.xdown_ground.reset))))
+let shift_ground_b_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_b.xcore.ground_n1)), forward(tap_n1, v(xhvgm.xmuxn_b.xcore.ground_n1b))),
++ higher(forward(tap_n1, v(xhvgm.xmuxn_b.xcore.xdown_ground.set)), forward(tap_n1, v(xhvgm.xmuxn_b.xcore.xdown_ground.reset))))
+let shift_negative_a_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_a.xcore.negative_n1)), forward(tap_n1, v(xhvgm.xmuxn_a.xcore.negative_n1b))),
++ higher(forward(tap_n1, v(xhvgm.xmuxn_a.xcore.xdown_negative.set)), forward(tap_n1, v(xhvgm.xmuxn_a.xcore.xdown_negative.reset))))
+let shift_negative_b_v = higher(higher(forward(tap_n1, v(xhvgm.xmuxn_b.xcore.negative_n1)), forward(tap_n1, v(xhvgm.xmuxn_b.xcore.negative_n1b))),
++ higher(forward(tap_n1, v(xhvgm.xmuxn_b.xcore.xdown_negative.set)), forward(tap_n1, v(xhvgm.xmuxn_b.xcore.xdown_negative.reset))))
 echo "drive_release_a_forward_v = $&drive_release_a_v"
 echo "drive_release_b_forward_v = $&drive_release_b_v"
 echo "shift_ground_a_forward_v = $&shift_ground_a_v"
@@ -103,8 +103,8 @@ let t_before = t_ramp - 200u
 let t_after = t_ramp + 5m
 meas tran tap_n2_before avg v(xhvgm.tap_n2) from=$&t_before to=$&t_ramp
 meas tran tap_n2_peak max v(xhvgm.tap_n2) from=$&t_ramp to=$&t_after
-meas tran drain_b_before avg v(xhvgm.xmuxn_b.sink_drain) from=$&t_before to=$&t_ramp
-meas tran drain_b_peak max v(xhvgm.xmuxn_b.sink_drain) from=$&t_ramp to=$&t_after
+meas tran drain_b_before avg v(xhvgm.xmuxn_b.xcore.sink_drain) from=$&t_before to=$&t_ramp
+meas tran drain_b_peak max v(xhvgm.xmuxn_b.xcore.sink_drain) from=$&t_ramp to=$&t_after
 meas tran electrode_b_before avg v(pair_b_neg) from=$&t_before to=$&t_ramp
 meas tran electrode_b_peak max v(pair_b_neg) from=$&t_ramp to=$&t_after
 let tap_n2_rise_v = tap_n2_peak - tap_n2_before

@@ -40,7 +40,9 @@ celectrode electrode 0 10p
 croute electrode 0 0.5p
 
 .save i(vpad) v(electrode) v(tap_n2)
-.tran 0.2u 4500u
+* steps of at most 0.5 us read both peaks within 0.5 % of 0.2 us steps, and higher,
+* in 0.4 of the time
+.tran 0.2u 4500u 0 0.5u
 
 .control
 run
