@@ -346,3 +346,44 @@ milliseconds at 10 to 30 pA. Preloads that suit tt leave pair b moving by 2 to 9
 at ss_cold, ss_hot and ff_cold after 9 ms, so no disturbance is given there. Cutting
 the release switches' leakage (above) lengthens that time constant but lowers the
 drift of a pair above its level.
+
+Magic DRC empties the extraction that follows it
+------------------------------------------------
+
+A full-style ``drc check`` followed by an extraction in the same Magic session wrote
+an extracted netlist with no devices. DRC and extraction now run in separate sessions,
+and the layout scripts run neither.
+
+Two nets merged where their wires met
+-------------------------------------
+
+The first LVS of muxn_core found vss joined to negative_n1b. In one routing channel a
+wire rising from a gate and a wire falling from a source in the row above overlapped
+at the same x, and overlapping metal is one net, so DRC saw nothing wrong. The track
+order in that channel now ends rising wires below falling ones at the same x.
+
+P-well holes in a high-voltage n-well
+-------------------------------------
+
+A 1.62 um p-well hole broke the 2.0 um spacing of high-voltage n-wells (nwell.8),
+which is stricter than the 1.27 um of nwell.2a. The holes are now at least 2.05 um.
+
+Latch-up distance in long rows
+------------------------------
+
+In the long device rows some diffusion lay more than 15 um from a tap of its own well
+(LU.2.1, LU.3). Every 1.2 um gap between transistors now holds a tap.
+
+Tcl names that Magic uses
+-------------------------
+
+A layout procedure named ``after`` replaced Tcl's own, which Magic calls internally,
+and painted stray taps over a PMOS row. ``contact`` and ``port`` are Magic commands
+too. The procedures were renamed.
+
+Placing kit cells
+-----------------
+
+``load`` on a cell whose .mag already existed painted over the old drawing, and
+``getcell`` places a cell by its bounding box rather than its origin. The scripts
+delete their own outputs first and place with ``getcell NAME child 0 0``.
