@@ -62,22 +62,22 @@ xmuxp select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_
 
 * defined start: taps settled, electrode and chain empty, every select latch deselected
 .ic v(tap_p2)={2 * vdd} v(tap_p3)={3 * vdd} v(electrode)=0
-.ic v(xmuxp.node1)=0 v(xmuxp.node2)=0 v(xmuxp.node3)=0
-.ic v(xmuxp.sel1)=0 v(xmuxp.sel1b)={vdd} v(xmuxp.sel2_d1)=0 v(xmuxp.sel2_d1b)={vdd}
-.ic v(xmuxp.sel3_d1)=0 v(xmuxp.sel3_d1b)={vdd} v(xmuxp.rel)=0 v(xmuxp.relb)={vdd}
-.ic v(xmuxp.sel2)={vdd} v(xmuxp.sel2b)={2 * vdd}
-.ic v(xmuxp.sel3_d2)={vdd} v(xmuxp.sel3_d2b)={2 * vdd}
-.ic v(xmuxp.sel3)={2 * vdd} v(xmuxp.sel3b)={3 * vdd}
+.ic v(xmuxp.xcore.node1)=0 v(xmuxp.xcore.node2)=0 v(xmuxp.node3)=0
+.ic v(xmuxp.xcore.sel1)=0 v(xmuxp.xcore.sel1b)={vdd} v(xmuxp.xcore.sel2_d1)=0 v(xmuxp.xcore.sel2_d1b)={vdd}
+.ic v(xmuxp.xcore.sel3_d1)=0 v(xmuxp.xcore.sel3_d1b)={vdd} v(xmuxp.xcore.rel)=0 v(xmuxp.xcore.relb)={vdd}
+.ic v(xmuxp.xcore.sel2)={vdd} v(xmuxp.xcore.sel2b)={2 * vdd}
+.ic v(xmuxp.xcore.sel3_d2)={vdd} v(xmuxp.xcore.sel3_d2b)={2 * vdd}
+.ic v(xmuxp.xcore.sel3)={2 * vdd} v(xmuxp.xcore.sel3b)={3 * vdd}
 
 * electrode and its route
 celectrode electrode 0 10p
 cwire electrode 0 0.5p
 
 .save v(electrode) v(tap_p2) v(tap_p3) v(vdd) v(vddl)
-.save v(xmuxp.node1) v(xmuxp.node2) v(xmuxp.node3)
+.save v(xmuxp.xcore.node1) v(xmuxp.xcore.node2) v(xmuxp.node3)
 .save v(xmuxp.well1) v(xmuxp.well2)
-.save v(xmuxp.xlimit3.cp) v(xmuxp.xlimit3.gs) v(xmuxp.xlimit3.gp)
-.save v(xmuxp.xlimit2.gs) v(xmuxp.xlimit2.gp)
+.save v(xmuxp.xcore.xlimit3.cp) v(xmuxp.xcore.xlimit3.gs) v(xmuxp.xcore.xlimit3.gp)
+.save v(xmuxp.xcore.xlimit2.gs) v(xmuxp.xcore.xlimit2.gp)
 .save i(vsense2) i(vsense3) i(vsupply) i(vlogic) i(vtap2) i(vtap3) i(vfly1a) i(vfly1b) i(vfly2a) i(vfly2b) i(vphi1) i(vphi2)
 .save v(fly1a_source) v(fly1b_source) v(fly2a_source) v(fly2b_source) v(phi1_source) v(phi2_source)
 .save v(tap2_source) v(tap3_source) v(vdd_source) v(vddl_source)
@@ -150,13 +150,13 @@ let static_tap2_pa = (abs(static2_a) + abs(static2_b) + abs(abs(static2_a) - abs
 let static_tap3_pa = (abs(static3_a) + abs(static3_b) + abs(abs(static3_a) - abs(static3_b))) / 2 * 1e12
 
 * tap_p3 cell switches: S from tap_p3 to cp, SP from cp to node3
-let vds_s = vecmax(abs(v(tap_p3) - v(xmuxp.xlimit3.cp)))
-let vds_sp = vecmax(abs(v(xmuxp.xlimit3.cp) - v(xmuxp.node3)))
+let vds_s = vecmax(abs(v(tap_p3) - v(xmuxp.xcore.xlimit3.cp)))
+let vds_sp = vecmax(abs(v(xmuxp.xcore.xlimit3.cp) - v(xmuxp.node3)))
 let stress_max_vds = (vds_s + vds_sp + abs(vds_s - vds_sp)) / 2
 
 * blocking wells: forward bias of the higher terminal into its well
-let high1 = (v(xmuxp.node1) + v(xmuxp.node2) + abs(v(xmuxp.node1) - v(xmuxp.node2))) / 2
-let high2 = (v(xmuxp.node2) + v(xmuxp.node3) + abs(v(xmuxp.node2) - v(xmuxp.node3))) / 2
+let high1 = (v(xmuxp.xcore.node1) + v(xmuxp.xcore.node2) + abs(v(xmuxp.xcore.node1) - v(xmuxp.xcore.node2))) / 2
+let high2 = (v(xmuxp.xcore.node2) + v(xmuxp.node3) + abs(v(xmuxp.xcore.node2) - v(xmuxp.node3))) / 2
 let high3 = (v(xmuxp.node3) + v(electrode) + abs(v(xmuxp.node3) - v(electrode))) / 2
 let forward1 = vecmax(high1 - v(xmuxp.well1))
 let forward2 = vecmax(high2 - v(xmuxp.well2))
@@ -167,16 +167,16 @@ echo "well2_forward_v = $&forward2"
 echo "well3_forward_v = $&forward3"
 
 * blocking-element selectors take their gates from the other terminal
-let gate1 = vecmax(abs(v(xmuxp.node1) - v(xmuxp.node2)))
-let gate2 = vecmax(abs(v(xmuxp.node2) - v(xmuxp.node3)))
+let gate1 = vecmax(abs(v(xmuxp.xcore.node1) - v(xmuxp.xcore.node2)))
+let gate2 = vecmax(abs(v(xmuxp.xcore.node2) - v(xmuxp.node3)))
 let gate3 = vecmax(abs(v(xmuxp.node3) - v(electrode)))
 let selector_vgs_max = (gate1 + gate2 + abs(gate1 - gate2)) / 2
 let selector_vgs_max = (selector_vgs_max + gate3 + abs(selector_vgs_max - gate3)) / 2
 echo "selector_vgs_max = $&selector_vgs_max"
 
 * S and SP of the tap_p3 cell on together: gate drive left on the weaker one
-let drive_s = v(tap_p3) - v(xmuxp.xlimit3.gs)
-let drive_sp = v(tap_p3) - v(xmuxp.xlimit3.gp)
+let drive_s = v(tap_p3) - v(xmuxp.xcore.xlimit3.gs)
+let drive_sp = v(tap_p3) - v(xmuxp.xcore.xlimit3.gp)
 let overlap_v = vecmax((drive_s + drive_sp - abs(drive_s - drive_sp)) / 2)
 
 echo "ramp_ms = $&ramp_ms"

@@ -19,8 +19,8 @@ vnb negative_b_source 0 {vddl}
 .tran 1u {t_stop} 0 20u
 .control
 save v(run) v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(xhvgm.tap_p2) v(xhvgm.tap_p3)
-save v(xhvgm.xmuxp_a.node1) v(xhvgm.xmuxp_a.node2) v(xhvgm.xmuxp_a.node3)
-save v(xhvgm.xmuxp_b.node1) v(xhvgm.xmuxp_b.node2) v(xhvgm.xmuxp_b.node3)
+save v(xhvgm.xmuxp_a.xcore.node1) v(xhvgm.xmuxp_a.xcore.node2) v(xhvgm.xmuxp_a.node3)
+save v(xhvgm.xmuxp_b.xcore.node1) v(xhvgm.xmuxp_b.xcore.node2) v(xhvgm.xmuxp_b.node3)
 save v(xhvgm.xmuxp_a.well1) v(xhvgm.xmuxp_a.well2)
 save v(xhvgm.xmuxp_b.well1) v(xhvgm.xmuxp_b.well2)
 run
@@ -43,11 +43,11 @@ let t_last = t_stop - 1m
 meas tran final_a avg v(pair_a_pos) from=$&t_last to=$&t_stop
 
 * forward bias of each blocking element's well against its higher terminal, whole run
-let high_a1 = (v(xhvgm.xmuxp_a.node1) + v(xhvgm.xmuxp_a.node2) + abs(v(xhvgm.xmuxp_a.node1) - v(xhvgm.xmuxp_a.node2))) / 2
-let high_a2 = (v(xhvgm.xmuxp_a.node2) + v(xhvgm.xmuxp_a.node3) + abs(v(xhvgm.xmuxp_a.node2) - v(xhvgm.xmuxp_a.node3))) / 2
+let high_a1 = (v(xhvgm.xmuxp_a.xcore.node1) + v(xhvgm.xmuxp_a.xcore.node2) + abs(v(xhvgm.xmuxp_a.xcore.node1) - v(xhvgm.xmuxp_a.xcore.node2))) / 2
+let high_a2 = (v(xhvgm.xmuxp_a.xcore.node2) + v(xhvgm.xmuxp_a.node3) + abs(v(xhvgm.xmuxp_a.xcore.node2) - v(xhvgm.xmuxp_a.node3))) / 2
 let high_a3 = (v(xhvgm.xmuxp_a.node3) + v(pair_a_pos) + abs(v(xhvgm.xmuxp_a.node3) - v(pair_a_pos))) / 2
-let high_b1 = (v(xhvgm.xmuxp_b.node1) + v(xhvgm.xmuxp_b.node2) + abs(v(xhvgm.xmuxp_b.node1) - v(xhvgm.xmuxp_b.node2))) / 2
-let high_b2 = (v(xhvgm.xmuxp_b.node2) + v(xhvgm.xmuxp_b.node3) + abs(v(xhvgm.xmuxp_b.node2) - v(xhvgm.xmuxp_b.node3))) / 2
+let high_b1 = (v(xhvgm.xmuxp_b.xcore.node1) + v(xhvgm.xmuxp_b.xcore.node2) + abs(v(xhvgm.xmuxp_b.xcore.node1) - v(xhvgm.xmuxp_b.xcore.node2))) / 2
+let high_b2 = (v(xhvgm.xmuxp_b.xcore.node2) + v(xhvgm.xmuxp_b.node3) + abs(v(xhvgm.xmuxp_b.xcore.node2) - v(xhvgm.xmuxp_b.node3))) / 2
 let high_b3 = (v(xhvgm.xmuxp_b.node3) + v(pair_b_pos) + abs(v(xhvgm.xmuxp_b.node3) - v(pair_b_pos))) / 2
 let forward_a1 = high_a1 - v(xhvgm.xmuxp_a.well1)
 let forward_a2 = high_a2 - v(xhvgm.xmuxp_a.well2)

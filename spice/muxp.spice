@@ -1,6 +1,7 @@
 * positive electrode multiplexer: limiter cells, blocking chain, release path
 
-.subckt muxp select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
+.subckt muxp_core select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
++ well1 well2 node3
 
 * selects and release to vdd level
 xshift1 select1 sel1 sel1b vddl vdd vss mp_shift_in
@@ -37,6 +38,13 @@ xblock3 node3 electrode mp_diode_tied
 
 xrelease rel relb phi1 phi2 electrode vdd vss mp_release
 
+.ends
+
+.subckt muxp select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
+xcore select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
++ well1 well2 node3 muxp_core
+
+* well junctions of the drawn core, which extraction does not produce
 * wells, drawn from the kit's rules: diffusion in an n-well by 0.33 um, n-diffusion 0.34 um
 * from an n-well, deep n-well at least 3 um wide with its n-well ring 1.03 um inside and
 * 0.4 um outside its edge, a device 1 um longer than its gate for source and drain.
