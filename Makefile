@@ -33,28 +33,32 @@ $(COSIM): benches/sequencer_cosim.sv $(RTL)
 clean:
 	rm -rf build
 
-# muxn_core drawn by Magic, the muxp leaves drawn so far, and the picture in doc/
+# muxn_core and muxp_core drawn by Magic, pair_core placing both, and the picture in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/muxn_core.gds build/layout/mp_shift_in.gds doc/muxn_core.png
+layout: build/layout/pair_core.gds doc/muxn_core.png
 
 build/layout/muxn_core.gds: layout/muxn.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/muxn.tcl < /dev/null > build/layout/muxn.log 2>&1
 	@test -s $@ || { tail -20 build/layout/muxn.log; exit 1; }
 
-build/layout/mp_shift_in.gds: layout/muxp.tcl layout/draw.tcl
+build/layout/muxp_core.gds: layout/muxp.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/muxp.tcl < /dev/null > build/layout/muxp.log 2>&1
 	@test -s $@ || { tail -20 build/layout/muxp.log; exit 1; }
 
+build/layout/pair_core.gds: layout/pair.tcl layout/draw.tcl build/layout/muxn_core.gds build/layout/muxp_core.gds
+	$(MAGIC) layout/pair.tcl < /dev/null > build/layout/pair.log 2>&1
+	@test -s $@ || { tail -20 build/layout/pair.log; exit 1; }
+
 doc/muxn_core.png: build/layout/muxn_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
-CONFIGS := signoff/hvgm.toml
+CONFIGS := signoff/hvgm.toml signoff/pair_core.toml
 
 # unit tests, every sign-off configuration, then what is still open
-test: netlists rtl
+test: netlists rtl layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -114,9 +114,12 @@ proc track {net channel y args} {
         [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.16}]
 }
 
+# met3 is kept at least 0.8 um long for its minimum area (met3.6)
 proc spine {x args} {
     set ys [lsort -real $args]
-    rect metal3 [expr {$x - 0.17}] [expr {[lindex $ys 0] - 0.17}] [expr {$x + 0.17}] [expr {[lindex $ys end] + 0.17}]
+    set low [expr {min([lindex $ys 0] - 0.17, [lindex $ys end] - 0.4)}]
+    set high [expr {max([lindex $ys end] + 0.17, [lindex $ys 0] + 0.4)}]
+    rect metal3 [expr {$x - 0.17}] $low [expr {$x + 0.17}] $high
     foreach y $ys { via2 $x $y }
 }
 
@@ -125,6 +128,27 @@ proc port_label {net channel} {
     box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $net c metal2
     port make
+    set ::port_at($::cell,$net) [list $x $y]
+}
+
+# ports of a cell for the script that places it, as {net x y} lines
+proc write_ports {cell} {
+    set file [open $cell.ports w]
+    foreach key [lsort [array names ::port_at $cell,*]] {
+        lassign $::port_at($key) x y
+        puts $file "[lindex [split $key ,] 1] [on_grid $x] [on_grid $y]"
+    }
+    close $file
+}
+
+# bounding box of a saved cell in um
+proc bounds {cell} {
+    load $cell
+    select top cell
+    set scale [cif scale out]
+    set values [lmap v [box values] {expr {$v * $scale}}]
+    select clear
+    return $values
 }
 
 # a kit device as a cell of its own
@@ -153,6 +177,7 @@ proc channel {name first} {
 # a fresh cell with no pins, tracks or spines yet
 proc begin {cell} {
     load $cell
+    set ::cell $cell
     box 0 0 0 0
     foreach name {pins track reach ends} { array unset ::$name }
 }
@@ -178,4 +203,25 @@ proc route {columns} {
         }
     }
     spines $columns
+}
+
+proc mim_cell {size} {
+    kitcell mim_$size sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+}
+
+# A MIM over the rows. A via2 may not touch it, so the bottom plate is reached in
+# its met3 margin on the right and the top plate by met4 out to a via stack on the
+# left.
+proc mim {size cx cy top top_channel bottom bottom_channel} {
+    set half [expr {$size / 2.0}]
+    place mim_$size $cx $cy
+    set bottom_x [expr {$cx + $half + 0.2}]
+    via2 $bottom_x $::track($bottom_channel,$bottom)
+    lappend ::reach($bottom_channel,$bottom) $bottom_x
+    set top_x [expr {$cx - $half - 2.32}]
+    set top_y $::track($top_channel,$top)
+    via3 $top_x $top_y
+    via2 $top_x $top_y
+    rect metal4 [expr {$top_x - 0.2}] [expr {$top_y - 0.2}] [expr {$cx - $half}] [expr {$top_y + 0.2}]
+    lappend ::reach($top_channel,$top) $top_x
 }

@@ -222,4 +222,5 @@ foreach {net channel} {
 select top cell
 save muxn_core
 gds write muxn_core
+write_ports muxn_core
 quit -noprompt

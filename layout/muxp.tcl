@@ -2,10 +2,21 @@ source [file join [file dirname [info script]] draw.tcl]
 
 file mkdir build/layout
 cd build/layout
-file delete {*}[glob -nocomplain mp_*]
+file delete {*}[glob -nocomplain mp_* mim_* muxp_*]
 
 set pitch 0.6
 set gap 1.2
+
+proc finish {cell} {
+    select top cell
+    save $cell
+    gds write $cell
+}
+
+mim_cell 4
+mim_cell 5
+mim_cell 22
+mim_cell 38
 
 # NMOS in the substrate below, PMOS in n-wells at vddl and vdd above
 proc mp_shift_in {} {
@@ -38,9 +49,7 @@ proc mp_shift_in {} {
     foreach {net channel} {in middle out middle outb middle vddl high vdd high vss low} {
         port_label $net $channel
     }
-    select top cell
-    save mp_shift_in
-    gds write mp_shift_in
+    finish mp_shift_in
 }
 
 # Input pair in the substrate, PMOS at top, and the keepers at mid. With isolated
@@ -93,12 +102,222 @@ proc mp_shift_up {cell isolated} {
     set ports {in second inb second out second outb second bot first mid fourth top third bot_body first}
     if {$isolated} { lappend ports mid_body fourth }
     foreach {net channel} $ports { port_label $net $channel }
-    select top cell
-    save $cell
-    gds write $cell
+    finish $cell
+}
+
+# NMOS below, PMOS above. With isolated set the NMOS sit in a p-well at body over
+# a deep n-well that shares the n-well at hi (as in xlimit3), and otherwise in the
+# substrate. NMOS and PMOS gates share the middle channel, so the two rows keep
+# apart in x and no gate drop meets another.
+proc mp_limiter {cell isolated} {
+    begin $cell
+    set ::channels {
+        low {lo gs xs xp2 xp1 gp body}
+        middle {a gp sel b gs hold}
+        high {gs hi gp cp node xp1 keep xp2 xs}
+    }
+    channel low [expr {-0.8 - $::pitch * 6}]
+    set upper [expr {[channel middle 1.47] + 1.05}]
+    channel high [expr {$upper + 1.12}]
+
+    set x [strip n 0 0 0.42 {gs {1 a} xs {1 gp} lo {1 sel} xp2 {1 b} xp1 {1 gs} gp} up low middle]
+    set body_tap [expr {$x + 0.8}]
+    tap p $body_tap 0 0.42 body low down
+
+    set left 8.5
+    set x [strip p $left $upper 0.42 {gs {1 a} hi {1 gp} gs} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 0.42 {gp {1 b} hi {1 gs} gp {1 sel} hi} down middle high]
+    set x [strip p [spaced $x n $upper 0.42 hi high up] $upper 0.42 {cp {1 gs} hi {1 hold} node {1 gp} cp} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 0.42 {xp1 {1 b} keep {1 sel} xp2} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 0.42 {xs {1 gp} keep} down middle high]
+    set hi_tap [expr {$x + 0.8}]
+    tap n $hi_tap $upper [expr {$upper + 0.42}] hi high up
+    set right [expr {$hi_tap + 0.17}]
+
+    if {$isolated} {
+        set deep [list -2.0 -2.2 [expr {$right + 2.0}] [expr {$upper + 1.42}]]
+        rect dnwell {*}$deep
+        lassign $deep x1 y1 x2 y2
+        rect nwell [expr {$x1 - 0.55}] [expr {$y1 - 0.55}] [expr {$x2 + 0.55}] [expr {$y2 + 0.55}]
+        box {*}[lmap v [list -0.6 -0.8 [expr {$body_tap + 0.67}] 1.25] {set v "[on_grid $v]um"}]
+        erase nwell
+        paint pwell
+    } else {
+        rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$right + 0.5}] [expr {$upper + 0.92}]
+    }
+
+    mim 22 15 2 cp high lo low
+    route {gs -1.2 gp -2.0 xs -2.8 xp1 -3.6 xp2 -4.4}
+    foreach {net channel} {a middle b middle sel middle hold middle node high hi high keep high lo low body low} {
+        port_label $net $channel
+    }
+    finish $cell
+}
+
+# D1 and D2: the diode and its two well selectors in one n-well at well
+proc mp_diode {} {
+    begin mp_diode
+    set ::channels {
+        gates {anode cathode}
+        drains {cathode anode well}
+    }
+    channel gates [expr {-1.05 - $::pitch}]
+    channel drains 4.7
+
+    set x [strip p 0 0 1 {cathode {0.5 cathode} anode} down gates drains]
+    set x [strip p [expr {$x + 0.6}] 0 4 {anode {0.5 cathode} well {0.5 anode} cathode} down gates drains]
+    set well_tap [expr {$x + 0.6}]
+    tap n $well_tap 0 4 well drains up
+    rect nwell -0.5 -0.5 [expr {$well_tap + 0.67}] 4.5
+
+    mim 5 5.5 5.3 well drains anode drains
+    route {cathode -1.2 anode -2.0}
+    foreach {net channel} {anode drains cathode drains well drains} { port_label $net $channel }
+    finish mp_diode
+}
+
+# D3, with its n-well on the anode
+proc mp_diode_tied {} {
+    begin mp_diode_tied
+    set ::channels {
+        gates {cathode}
+        drains {cathode anode}
+    }
+    channel gates -1.05
+    channel drains 1.7
+
+    set x [strip p 0 0 1 {cathode {0.5 cathode} anode} down gates drains]
+    set anode_tap [expr {$x + 0.6}]
+    tap n $anode_tap 0 1 anode drains up
+    rect nwell -0.5 -0.5 [expr {$anode_tap + 0.67}] 1.5
+
+    route {cathode -1.2}
+    foreach {net channel} {anode drains cathode drains} { port_label $net $channel }
+    finish mp_diode_tied
+}
+
+# release drivers and switches: NMOS in the substrate, PMOS in an n-well at vdd,
+# apart in x as in the limiter
+proc mp_release {} {
+    begin mp_release
+    set ::channels {
+        low {electrode g1b x1 g1 g2 g2b cd guard vss}
+        middle {phi1 rel g1b g2b phi2 relb vdd g1 g2}
+        high {g1 vdd g1b g2 y2 g2b}
+    }
+    channel low [expr {-0.8 - $::pitch * 8}]
+    set upper [expr {[channel middle 1.47] + 1.05}]
+    channel high [expr {$upper + 1.12}]
+
+    set x [strip n 0 0 0.42 {g1b {0.5 phi1} x1 {0.5 rel} vss {0.5 g1b} g1} up low middle]
+    set x [strip n [expr {$x + 0.6}] 0 0.42 {g2 {0.5 g2b} vss {0.5 phi2} g2b {0.5 relb} vss} up low middle]
+    set x [strip n [expr {$x + 0.6}] 0 0.42 {electrode {1 vdd} guard {1 g1} cd {1 g2} vss} up low middle]
+    tap p [expr {$x + 0.8}] 0 0.42 vss low down
+
+    set left 13
+    set x [strip p $left $upper 0.42 {g1 {0.5 g1b} vdd {0.5 phi1} g1b {0.5 rel} vdd {0.5 g2b} g2} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 0.42 {vdd {0.5 phi2} y2 {0.5 relb} g2b} down middle high]
+    set vdd_tap [expr {$x + 0.8}]
+    tap n $vdd_tap $upper [expr {$upper + 0.42}] vdd high up
+    rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$vdd_tap + 0.67}] [expr {$upper + 0.92}]
+
+    mim 38 22 3 cd low vss low
+    mim 4 48 [expr {($::track(low,guard) + $::track(low,vss)) / 2}] guard low vss low
+    route {g1b -1.2 g1 -2.0 g2 -2.8 g2b -3.6 vdd -4.4}
+    foreach {net channel} {rel middle relb middle phi1 middle phi2 middle electrode low vss low vdd high} {
+        port_label $net $channel
+    }
+    finish mp_release
+}
+
+# Leaves are stacked bottom up, their left edges on x = 0, with every port track
+# carried left on met2 to a met3 spine of its net. Nets whose spines do not
+# overlap in y share a column, except the supplies, whose spines pair_core
+# carries down past the bottom of the core.
+proc mp_core {leaves} {
+    set y 0
+    set placed {}
+    foreach {instance cell nets} $leaves {
+        lassign [bounds $cell] x1 y1 x2 y2
+        lappend placed $instance $cell $nets [expr {-$x1}] [expr {$y - $y1}]
+        set y [expr {$y + $y2 - $y1 + $::leaf_gap}]
+    }
+
+    begin muxp_core
+    array unset ends
+    foreach {instance cell nets xo yo} $placed {
+        place $cell $xo $yo
+        dict for {port net} $nets {
+            lassign $::port_at($cell,$port) px py
+            lappend ends($net) [list [expr {$xo + $px}] [expr {$yo + $py}]]
+        }
+    }
+
+    set spans {}
+    foreach net [array names ends] {
+        set ys [lmap p $ends($net) {lindex $p 1}]
+        lappend spans [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set tops {}
+    set spans [lsort -real -index 1 $spans]
+    set supplies [lmap span $spans {expr {[lindex $span 0] in {vss vdd vddl} ? $span : [continue]}}]
+    set others [lmap span $spans {expr {[lindex $span 0] in {vss vdd vddl} ? [continue] : $span}}]
+    foreach span [concat $supplies $others] {
+        lassign $span net low high
+        set k 0
+        while {$k < [llength $tops] && [lindex $tops $k] + 1.0 > $low} { incr k }
+        if {$net in {vss vdd vddl}} { set high 1e9 }
+        if {$k == [llength $tops]} { lappend tops $high } else { lset tops $k $high }
+        set high [lindex $span 2]
+        set column [expr {-1.5 - 0.8 * $k}]
+        foreach p $ends($net) {
+            lassign $p px py
+            rect metal2 [expr {$column - 0.16}] [expr {$py - 0.16}] $px [expr {$py + 0.16}]
+        }
+        spine $column {*}[lmap p $ends($net) {lindex $p 1}]
+        set ::spine_at($net) [list $column $low]
+    }
+
+    foreach net $::core_ports {
+        lassign $::spine_at($net) x y
+        box [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+        label $net c metal3
+        port make
+        set ::port_at(muxp_core,$net) [list $x $y]
+    }
+    finish muxp_core
+    write_ports muxp_core
 }
 
 mp_shift_in
 mp_shift_up mp_shift_up 1
 mp_shift_up mp_shift_up_substrate 0
+mp_limiter mp_limiter 0
+mp_limiter mp_limiter_isolated 1
+mp_diode
+mp_diode_tied
+mp_release
+
+# wells of different nets and deep n-wells need 4.5 um between leaves
+set leaf_gap 5.0
+set core_ports {
+    select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b
+    vdd tap_p2 tap_p3 vddl vss electrode well1 well2 node3
+}
+mp_core {
+    shift1 mp_shift_in {in select1 out sel1 outb sel1b vddl vddl vdd vdd vss vss}
+    shift2 mp_shift_in {in select2 out sel2_d1 outb sel2_d1b vddl vddl vdd vdd vss vss}
+    shift3 mp_shift_in {in select3 out sel3_d1 outb sel3_d1b vddl vddl vdd vdd vss vss}
+    shiftr mp_shift_in {in release out rel outb relb vddl vddl vdd vdd vss vss}
+    up2 mp_shift_up_substrate {in sel2_d1 inb sel2_d1b out sel2 outb sel2b bot vss mid vdd top tap_p2 bot_body vss}
+    up3a mp_shift_up_substrate {in sel3_d1 inb sel3_d1b out sel3_d2 outb sel3_d2b bot vss mid vdd top tap_p2 bot_body vss}
+    up3b mp_shift_up {in sel3_d2 inb sel3_d2b out sel3 outb sel3b bot vdd mid tap_p2 top tap_p3 bot_body vss mid_body tap_p2}
+    limit1 mp_limiter {a phi1 b phi2 sel sel1 node node1 lo vss hi vdd body vss hold sel2_d1b keep vdd}
+    limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold tap_p2 keep vdd}
+    limit3 mp_limiter_isolated {a fly2a b fly2b sel sel3 node node3 lo tap_p2 hi tap_p3 body tap_p2 hold tap_p3 keep tap_p3}
+    block1 mp_diode {anode node1 cathode node2 well well1}
+    block2 mp_diode {anode node2 cathode node3 well well2}
+    block3 mp_diode_tied {anode node3 cathode electrode}
+    release mp_release {rel rel relb relb phi1 phi1 phi2 phi2 electrode electrode vdd vdd vss vss}
+}
 quit -noprompt
