@@ -1,6 +1,9 @@
 .subckt muxn ground negative vdd vddl vss tap_n1 tap_n2 electrode
 xcore ground negative vdd vddl vss tap_n1 tap_n2 electrode block_well muxn_core
+xwells vss tap_n1 tap_n2 block_well muxn_wells
+.ends
 
+.subckt muxn_wells vss tap_n1 tap_n2 block_well
 * well junctions of the drawn core, which extraction does not produce
 * The core has one deep n-well at vss, its n-well covering all but three isolated
 * p-wells, each at least 1.03 um inside its edge. Outlines are in um.

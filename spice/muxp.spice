@@ -43,25 +43,29 @@ xrelease rel relb phi1 phi2 electrode vdd vss mp_release
 .subckt muxp select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
 xcore select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_p2 tap_p3 vddl vss electrode
 + well1 well2 node3 muxp_core
+xwells vss vdd vddl tap_p2 tap_p3 well1 well2 node3 muxp_wells
+.ends
 
+.subckt muxp_wells vss vdd vddl tap_p2 tap_p3 well1 well2 node3
 * well junctions of the drawn core, which extraction does not produce
-* wells, drawn from the kit's rules: diffusion in an n-well by 0.33 um, n-diffusion 0.34 um
-* from an n-well, deep n-well at least 3 um wide with its n-well ring 1.03 um inside and
-* 0.4 um outside its edge, a device 1 um longer than its gate for source and drain.
-* ps2dn is the nearest kit model of an n-well or deep n-well to the substrate.
+* Each is the sum over the leaves' drawn wells of one net, area in um2 and perimeter
+* in um. A deep n-well counts with its n-well ring, 0.55 um outside it. ps2dn is the
+* nearest kit model of an n-well or deep n-well to the substrate.
 
-* domain 1, n-well at vdd, 28 x 3.2 um: input shifters, cell 1, release drivers
-xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=89.6 perim=62.4
-* domain 2, n-well at tap_p2, 24 x 6.2 um: cell 2 and the PMOS of xup2 and xup3a
-xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=148.8 perim=60.4
-* domain 3, n-well at tap_p3, 22 x 5 um for the PMOS of cell 3 and xup3b, abutting the
-* ring of a 18.6 x 3.7 um deep n-well at tap_p3 (ring outline 19.4 x 4.5 um), whose
-* 16.5 x 1.6 um p-well at tap_p2 holds the NMOS of cell 3 and the keepers of xup3b
-xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=197.3 perim=63
-xwell3 tap_p2 tap_p3 well_pw2nd area=26.4 perim=36.2
-* blocking elements, one n-well each, 5.8 x 5.4 um for D1 and D2 and 2.2 x 2.4 um for D3
-xwellblock1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.3 perim=22.4
-xwellblock2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=31.3 perim=22.4
-xwellblock3 vss node3 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.3 perim=9.2
+* n-wells at vdd: four input shifters, cell 1 and the release drivers
+xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=78.19 perim=127.16
+* n-wells at vddl: the input inverters of the four input shifters
+xnwell_vddl vss vddl sky130_fd_pr__model__parasitic__diode_ps2dn area=16.2 perim=34.16
+* n-wells at tap_p2: cell 2 and the PMOS of xup2 and xup3a
+xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=310.07 perim=243.26
+* deep n-wells at tap_p3 under cell 3 (33.21 x 10.24) and xup3b (50.9 x 10.67)
+xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=883.17 perim=210.04
+* their p-wells at tap_p2, 8.81 x 2.05 under cell 3's NMOS and 4.94 x 2.05 under the
+* keepers of xup3b
+xwell3 tap_p2 tap_p3 well_pw2nd area=28.19 perim=35.7
+* blocking elements, one n-well each, 5.32 x 5 um for D1 and D2 and 2.85 x 2 um for D3
+xwellblock1 vss well1 sky130_fd_pr__model__parasitic__diode_ps2dn area=26.6 perim=20.64
+xwellblock2 vss well2 sky130_fd_pr__model__parasitic__diode_ps2dn area=26.6 perim=20.64
+xwellblock3 vss node3 sky130_fd_pr__model__parasitic__diode_ps2dn area=5.7 perim=9.7
 
 .ends
