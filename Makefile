@@ -33,10 +33,10 @@ $(COSIM): benches/sequencer_cosim.sv $(RTL)
 clean:
 	rm -rf build
 
-# muxn_core and muxp_core drawn by Magic, pair_core placing both, and the picture in doc/
+# muxn_core and muxp_core drawn by Magic, pair_core placing both, and its picture in doc/
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/pair_core.gds doc/muxn_core.png
+layout: build/layout/pair_core.gds doc/pair_core.png
 
 build/layout/muxn_core.gds: layout/muxn.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -52,7 +52,7 @@ build/layout/pair_core.gds: layout/pair.tcl layout/draw.tcl build/layout/muxn_co
 	$(MAGIC) layout/pair.tcl < /dev/null > build/layout/pair.log 2>&1
 	@test -s $@ || { tail -20 build/layout/pair.log; exit 1; }
 
-doc/muxn_core.png: build/layout/muxn_core.gds layout/picture.py
+doc/pair_core.png: build/layout/pair_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
 
 CONFIGS := signoff/hvgm.toml signoff/pair_core.toml

@@ -230,52 +230,86 @@ proc mp_release {} {
     finish mp_release
 }
 
-# Leaves are stacked bottom up, their left edges on x = 0, with every port track
-# carried left on met2 to a met3 spine of its net. Nets whose spines do not
-# overlap in y share a column, except the supplies, whose spines pair_core
-# carries down past the bottom of the core.
-proc mp_core {leaves} {
-    set y 0
-    set placed {}
-    foreach {instance cell nets} $leaves {
-        lassign [bounds $cell] x1 y1 x2 y2
-        lappend placed $instance $cell $nets [expr {-$x1}] [expr {$y - $y1}]
-        set y [expr {$y + $y2 - $y1 + $::leaf_gap}]
+# Leaves are stacked bottom up, each stack with a corridor of met3 spines on its
+# left, to which every port track is carried on met2. Nets whose spines do not
+# overlap in y share a column. Nets of more than one stack and the supplies keep
+# columns of their own and run down past the leaves, where the stacks meet on met2
+# buses and pair_core picks up the supplies.
+proc mp_core {stacks} {
+    set pins {}
+    set widths {}
+    foreach stack $stacks {
+        set y 0
+        set width 0
+        set placed {}
+        foreach {instance cell nets} $stack {
+            lassign [bounds $cell] x1 y1 x2 y2
+            lappend placed $cell [expr {-$x1}] [expr {$y - $y1}] $nets
+            set y [expr {$y + $y2 - $y1 + $::leaf_gap}]
+            set width [expr {max($width, $x2 - $x1)}]
+        }
+        lappend pins $placed
+        lappend widths $width
     }
+
+    set seen {}
+    foreach placed $pins {
+        set nets {}
+        foreach {cell xo yo map} $placed { lappend nets {*}[dict values $map] }
+        foreach net [lsort -unique $nets] { dict lappend seen $net 1 }
+    }
+    set shared [lsort [dict keys [dict filter $seen script {net count} {expr {[llength $count] > 1}}]]]
+    set own [lsort -unique [concat $shared {vss vdd vddl}]]
 
     begin muxp_core
-    array unset ends
-    foreach {instance cell nets xo yo} $placed {
-        place $cell $xo $yo
-        dict for {port net} $nets {
-            lassign $::port_at($cell,$port) px py
-            lappend ends($net) [list [expr {$xo + $px}] [expr {$yo + $py}]]
+    set left 0
+    foreach placed $pins width $widths {
+        array unset ends
+        foreach {cell xo yo map} $placed {
+            dict for {port net} $map {
+                lassign $::port_at($cell,$port) px py
+                lappend ends($net) [list [expr {$xo + $px}] [expr {$yo + $py}]]
+            }
         }
+
+        # columns of this corridor, own ones first
+        set spans {}
+        foreach net [array names ends] {
+            set ys [lmap p $ends($net) {lindex $p 1}]
+            if {$net in $shared} { lappend ys [expr {-1.5 - 0.8 * [lsearch $shared $net]}] }
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [expr {$net in $own ? 1e9 : [tcl::mathfunc::max {*}$ys]}]
+            lappend spans [list $net $low $high $ys [expr {$net in $own ? 0 : 1}]]
+        }
+        set tops {}
+        set columns {}
+        foreach span [lsort -integer -index 4 [lsort -real -index 1 $spans]] {
+            lassign $span net low high
+            set k 0
+            while {$k < [llength $tops] && [lindex $tops $k] + 1.0 > $low} { incr k }
+            if {$k == [llength $tops]} { lappend tops $high } else { lset tops $k $high }
+            dict set columns $net $k
+        }
+        set origin [expr {$left + 2.0 + 0.8 * [llength $tops]}]
+
+        foreach {cell xo yo map} $placed { place $cell [expr {$origin + $xo}] $yo }
+        foreach span $spans {
+            lassign $span net low high ys
+            set column [expr {$origin - 1.5 - 0.8 * [dict get $columns $net]}]
+            foreach p $ends($net) {
+                lassign $p px py
+                rect metal2 [expr {$column - 0.16}] [expr {$py - 0.16}] [expr {$origin + $px}] [expr {$py + 0.16}]
+            }
+            spine $column {*}$ys
+            if {![info exists ::spine_at($net)]} { set ::spine_at($net) [list $column $low] }
+            if {$net in $shared} { lappend bus($net) $column }
+        }
+        set left [expr {$origin + $width + $::leaf_gap}]
     }
 
-    set spans {}
-    foreach net [array names ends] {
-        set ys [lmap p $ends($net) {lindex $p 1}]
-        lappend spans [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-    }
-    set tops {}
-    set spans [lsort -real -index 1 $spans]
-    set supplies [lmap span $spans {expr {[lindex $span 0] in {vss vdd vddl} ? $span : [continue]}}]
-    set others [lmap span $spans {expr {[lindex $span 0] in {vss vdd vddl} ? [continue] : $span}}]
-    foreach span [concat $supplies $others] {
-        lassign $span net low high
-        set k 0
-        while {$k < [llength $tops] && [lindex $tops $k] + 1.0 > $low} { incr k }
-        if {$net in {vss vdd vddl}} { set high 1e9 }
-        if {$k == [llength $tops]} { lappend tops $high } else { lset tops $k $high }
-        set high [lindex $span 2]
-        set column [expr {-1.5 - 0.8 * $k}]
-        foreach p $ends($net) {
-            lassign $p px py
-            rect metal2 [expr {$column - 0.16}] [expr {$py - 0.16}] $px [expr {$py + 0.16}]
-        }
-        spine $column {*}[lmap p $ends($net) {lindex $p 1}]
-        set ::spine_at($net) [list $column $low]
+    foreach net $shared {
+        set y [expr {-1.5 - 0.8 * [lsearch $shared $net]}]
+        rect metal2 [expr {[lindex $bus($net) 0] - 0.16}] [expr {$y - 0.16}] [expr {[lindex $bus($net) end] + 0.16}] [expr {$y + 0.16}]
     }
 
     foreach net $::core_ports {
@@ -305,19 +339,25 @@ set core_ports {
     vdd tap_p2 tap_p3 vddl vss electrode well1 well2 node3
 }
 mp_core {
-    shift1 mp_shift_in {in select1 out sel1 outb sel1b vddl vddl vdd vdd vss vss}
-    shift2 mp_shift_in {in select2 out sel2_d1 outb sel2_d1b vddl vddl vdd vdd vss vss}
-    shift3 mp_shift_in {in select3 out sel3_d1 outb sel3_d1b vddl vddl vdd vdd vss vss}
-    shiftr mp_shift_in {in release out rel outb relb vddl vddl vdd vdd vss vss}
-    up2 mp_shift_up_substrate {in sel2_d1 inb sel2_d1b out sel2 outb sel2b bot vss mid vdd top tap_p2 bot_body vss}
-    up3a mp_shift_up_substrate {in sel3_d1 inb sel3_d1b out sel3_d2 outb sel3_d2b bot vss mid vdd top tap_p2 bot_body vss}
-    up3b mp_shift_up {in sel3_d2 inb sel3_d2b out sel3 outb sel3b bot vdd mid tap_p2 top tap_p3 bot_body vss mid_body tap_p2}
-    limit1 mp_limiter {a phi1 b phi2 sel sel1 node node1 lo vss hi vdd body vss hold sel2_d1b keep vdd}
-    limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold tap_p2 keep vdd}
-    limit3 mp_limiter_isolated {a fly2a b fly2b sel sel3 node node3 lo tap_p2 hi tap_p3 body tap_p2 hold tap_p3 keep tap_p3}
-    block1 mp_diode {anode node1 cathode node2 well well1}
-    block2 mp_diode {anode node2 cathode node3 well well2}
-    block3 mp_diode_tied {anode node3 cathode electrode}
-    release mp_release {rel rel relb relb phi1 phi1 phi2 phi2 electrode electrode vdd vdd vss vss}
+    {
+        shift1 mp_shift_in {in select1 out sel1 outb sel1b vddl vddl vdd vdd vss vss}
+        shift2 mp_shift_in {in select2 out sel2_d1 outb sel2_d1b vddl vddl vdd vdd vss vss}
+        shift3 mp_shift_in {in select3 out sel3_d1 outb sel3_d1b vddl vddl vdd vdd vss vss}
+        shiftr mp_shift_in {in release out rel outb relb vddl vddl vdd vdd vss vss}
+        up2 mp_shift_up_substrate {in sel2_d1 inb sel2_d1b out sel2 outb sel2b bot vss mid vdd top tap_p2 bot_body vss}
+        up3a mp_shift_up_substrate {in sel3_d1 inb sel3_d1b out sel3_d2 outb sel3_d2b bot vss mid vdd top tap_p2 bot_body vss}
+    }
+    {
+        up3b mp_shift_up {in sel3_d2 inb sel3_d2b out sel3 outb sel3b bot vdd mid tap_p2 top tap_p3 bot_body vss mid_body tap_p2}
+        limit1 mp_limiter {a phi1 b phi2 sel sel1 node node1 lo vss hi vdd body vss hold sel2_d1b keep vdd}
+        limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold tap_p2 keep vdd}
+        limit3 mp_limiter_isolated {a fly2a b fly2b sel sel3 node node3 lo tap_p2 hi tap_p3 body tap_p2 hold tap_p3 keep tap_p3}
+    }
+    {
+        block1 mp_diode {anode node1 cathode node2 well well1}
+        block2 mp_diode {anode node2 cathode node3 well well2}
+        block3 mp_diode_tied {anode node3 cathode electrode}
+        release mp_release {rel rel relb relb phi1 phi1 phi2 phi2 electrode electrode vdd vdd vss vss}
+    }
 }
 quit -noprompt

@@ -32,11 +32,12 @@ the g5v0d10v5 devices.
 
 Every figure below comes from one whole run of `make test` in a fresh clone (8 cores,
 empty HOME), on the schematic at the five locked corners, with junction areas on every
-device and estimated wire loads on the taps and electrodes. Only muxn's core is drawn
-(see Layout) and it is not yet simulated, so no figure is from an extracted netlist,
-and the model is not built yet, so none is from the model. The run took muxn's well
-junctions from the earlier outlines of one deep n-well a cell, which were larger than
-the drawn ones. That run ended in SIGNOFF FAIL, because the pending list of that
+device and estimated wire loads on the taps and electrodes. The core of a pair is
+drawn (see Layout), but the macro still simulates muxp and muxn from their schematic,
+so no figure below is from an extracted netlist, and the model is not built yet, so
+none is from the model. The run took the well junctions of muxn and muxp from earlier
+outlines. muxn's were larger than the drawn ones, and muxp's were smaller at tap_p2
+and tap_p3 (148.8 and 197.3 um2 against the drawn 310.1 and 883.2 um2). That run ended in SIGNOFF FAIL, because the pending list of that
 clone still held older reasons and had no rows for device_ratings_wake and
 device_ratings_reset, which are listed now with the figures below. signoff/pending
 lists every row that is not met, with its reason. The stretch row of 15 V is missed
@@ -153,22 +154,26 @@ they lower run. A stopped clock with both pairs released was not simulated.
 | muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 and D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, and node1 is held at vdd while select 2 is up |
 | muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
-Every well and deep n-well junction of the cells that the core will draw is a kit
-diode instance in the block above them (muxp, muxn), sized from the drawn outline that
-a comment beside it gives. Isolated p-wells use the kit's rs-free p-well junction
+Every well and deep n-well junction of the drawn cores is a kit diode instance in
+muxp_wells or muxn_wells, which muxp and muxn instance beside their cores, sized from
+the drawn outline that a comment beside it gives. Isolated p-wells use the kit's rs-free p-well junction
 through spice/wells.spice.
 
 ## Layout
 
-muxn_core holds every device of muxn (mn_shift_up twice, mn_shift_down three times,
-mn_drive twice, mn_release, mn_sink and mn_block), and muxn instances it beside the
-junctions of its wells. layout/muxn.tcl draws it in Magic, calling the kit's own
-procedures for the res_high_po segments and the MIM capacitors, and layout/draw.tcl
-holds the transistor strips, taps and routing that both layout scripts share.
-`make layout` writes build/layout/muxn_core.mag and muxn_core.gds and the picture
-doc/muxn_core.png.
+pair_core is the drawn core of one pair, with muxn_core on the left and muxp_core on
+the right. Each core holds every device of its block, and the block (muxn, muxp)
+instances it beside the junctions of its wells (muxn_wells, muxp_wells), which Magic
+does not extract. layout/muxn.tcl draws muxn_core, layout/muxp.tcl draws each leaf of
+muxp as a cell of its own and places the leaves in muxp_core, and layout/pair.tcl
+places both cores and joins their supplies. layout/draw.tcl holds the transistor
+strips, taps, routing and MIM placement that the scripts share, and the kit's own
+procedures draw the res_high_po segments and the MIM capacitors. `make layout` writes
+the .mag and .gds of every cell to build/layout/ and the picture doc/pair_core.png.
 
-![muxn_core](doc/muxn_core.png)
+![pair_core](doc/pair_core.png)
+
+### muxn_core
 
 The devices stand in six rows, with a met2 routing channel between each two and met3
 spines in a corridor on the left. The four rows of the negative domains share one
@@ -182,26 +187,93 @@ rows. Shifter pairs of 1 and 2 um are split into two fingers each and placed ABB
 the 0.42 um pairs are mirrored about their shared source. The outlines of the wells
 are given beside their junction instances in spice/muxn.spice.
 
-| Port | Metal | Net of muxn |
+### muxp_core
+
+Each leaf of muxp is drawn by its own procedure in layout/muxp.tcl, with its devices in
+rows, met2 channels between them, met3 spines on its left and its pins at the left ends
+of its met2 tracks. The leaves stand in three stacks: the four input shifters with xup2
+and xup3a, then xup3b and the three limiter cells, then D1, D2, D3 and the release path.
+Every pin is carried left on met2 to a met3 spine of its net in a corridor left of its
+stack, and nets of more than one stack meet on met2 buses below the stacks. Leaves and
+stacks stand 5 um apart, which clears the 4.5 um that a deep n-well needs from an
+n-well of another net.
+
+The NMOS of the vdd and tap_p2 domains sit in the substrate. The PMOS of each leaf sit
+in n-wells at their upper rail: vddl and vdd in the input shifters, vdd in cell 1 and
+the release path, tap_p2 in cell 2, xup2 and xup3a, and tap_p3 in cell 3 and xup3b. Cell
+3 (mp_limiter_isolated) and xup3b (mp_shift_up) each lie over a deep n-well at tap_p3,
+whose n-well holds their PMOS and surrounds a p-well at tap_p2 with the NMOS of cell 3
+or the keepers of xup3b. xup2 and xup3a use mp_shift_up_substrate, with their keepers in
+the substrate. D1, D2 and D3 each have an n-well of their own, at well1, well2 and
+node3. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
+(22 x 22 um) between cp and the cell's lo, the 5 x 5 um capacitors of D1 and D2 between
+well and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release
+path at vss, so none spans more than one VDD. The limiter cells and the release path
+bring the gates of both rows to the middle channel, so their NMOS and PMOS are placed
+apart in x. The well outlines are summed per net beside the junction instances in
+spice/muxp.spice.
+
+### pair_core
+
+muxn_core's vdd, vddl and vss tracks are carried out of its left side and down on met3,
+muxp_core's supply spines run straight down, and both meet on three met2 buses under
+the cores.
+
+| Port | Metal | Net |
 |---|---|---|
-| ground, negative, vdd, vddl, vss, tap_n1, tap_n2, electrode | met2 | the same |
-| block_well | met2 | the p-well of mn_block, for its junction to the deep n-well |
+| select1, select2, select3, release, phi1, phi2, fly1a, fly1b, fly2a, fly2b, tap_p2, tap_p3 | met3 | those of muxp |
+| positive_electrode | met3 | the electrode of muxp |
+| well1, well2, node3 | met3 | the n-wells of D1, D2 and D3, for their junctions in muxp_wells |
+| ground, negative, tap_n1, tap_n2 | met2 | those of muxn |
+| negative_electrode | met2 | the electrode of muxn |
+| block_well | met2 | the p-well of mn_block, for its junction in muxn_wells |
+| vdd, vddl, vss | met2 | the supplies of both cores |
 
-The muxp leaves mp_shift_in and mp_shift_up are drawn too, each by its own procedure
-in layout/muxp.tcl, with their pairs placed in the same way, but are not yet placed in
-a core. mp_shift_up is drawn twice, with its
-keepers in a p-well at mid_body over a deep n-well at top (as xup3b uses it), and as
-mp_shift_up_substrate with its keepers in the substrate (as xup2 and xup3a use it, with
-mid_body joined to bot_body).
-
-Configurations of kind analog that list these cells alone give these results:
+signoff/pair_core.toml checks pair_core. The cores and the leaves were checked in the
+same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
+| pair_core | 340.59 x 121.60 | 41416 | no violation | 238 devices and 25 ports match |
+| muxp_core | 207.04 x 117.41 | 24309 | no violation | 125 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
 | mp_shift_in | 14.21 x 11.37 | 162 | no violation | 6 devices and 6 ports match |
 | mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
 | mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
+| mp_limiter | 33.20 x 22.40 | 744 | no violation | 17 devices and 9 ports match |
+| mp_limiter_isolated | 35.25 x 22.40 | 790 | no violation | 17 devices and 9 ports match |
+| mp_diode | 11.12 x 9.84 | 109 | no violation | 4 devices and 3 ports match |
+| mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
+| mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
+
+### Extracted core
+
+The row of pair_core's own configuration simulates its extracted netlist (capacitance
+only) in benches/pair_negpeak.sp. The bench holds pair_core alone with the junctions of
+muxn_wells and muxp_wells, feeds the taps from ideal sources through 10 kOhm onto
+stacked 10 pF reservoirs, keeps the positive side released, and switches the negative
+side from ground to tap_n2 and back as negpeak does. Its figure is the peak pad current
+of the negative electrode, against the specification's 5 uA at every corner and both
+supply ends.
+
+| Corner | peak at 3.135 V (uA) | peak at 3.465 V (uA) |
+|---|---|---|
+| tt | 2.15 | 2.42 |
+| ss_cold | 1.62 | 2.42 |
+| ss_hot | 1.55 | 1.78 |
+| ff_cold | 2.55 | 3.07 |
+| ff_hot | 2.72 | 2.72 |
+
+In six of the ten runs the peak falls within 40 ns of the edge of negative, while the
+shifters of the sink gate switch, and in the other four it comes 19 to 30 us later,
+as S1 conducts. The extracted netlist couples the negative electrode to sink_on by
+4.0 fF and to negative_n1 by 2.8 fF, which the schematic does not have. The peaks lie
+above those of the macro's negpeak bench on the schematic (1.01 uA at tt), whose taps
+come from the pump.
+
+The planted layout fault core_deep_nwell (tests/faults/core_deep_nwell.patch) leaves the
+deep n-well out of muxn_core. Its isolated p-wells then join the substrate, and the lvs
+item of pair_core fails with tap_n1, tap_n2 and block_well shorted to vss.
 
 ## Ports
 
@@ -261,10 +333,10 @@ signoff/pending, which the test command prints.
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells, builds the sequencer for co-simulation, and runs the whole macro at typical through `signoff sim` (the latch bench), printing its figures |
-| `make test` | the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/, and the pending list |
+| `make test` | the layout, the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/ (hvgm.toml and pair_core.toml), and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
-| `make layout` | draws muxn_core and the muxp leaves mp_shift_in and mp_shift_up in Magic (build/layout/), and the picture doc/muxn_core.png |
+| `make layout` | draws muxn_core, the muxp leaves, muxp_core and pair_core in Magic (build/layout/), and the picture doc/pair_core.png |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
@@ -277,12 +349,12 @@ its tests (numpy, pytest).
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, schematics and symbols |
-| layout/ | the Magic scripts of muxn_core and of the muxp leaves, their shared drawing procedures, and the script of the picture |
-| spice/ | the blocks above the leaves and the analog top hvgm |
+| layout/ | the Magic scripts of muxn_core, muxp_core and pair_core, their shared drawing procedures, and the script of the picture |
+| spice/ | the blocks above the leaves, the schematic of pair_core and the analog top hvgm |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
 | scripts/ | the device stress measurement |
 | sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop) |
-| tests/ | unit tests of the scripts, with their own inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the review table, the design failures and the picture of muxn_core (made by `make layout`) |
+| tests/ | unit tests of the scripts, with their own inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/ | the sign-off configurations of the macro (hvgm.toml) and of the drawn core (pair_core.toml), the locked limits and the pending list |
+| doc/ | the review table, the design failures and the picture of pair_core (made by `make layout`) |
