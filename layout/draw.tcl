@@ -205,16 +205,19 @@ proc route {columns} {
     spines $columns
 }
 
-proc mim_cell {size} {
-    kitcell mim_$size sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+proc capacitor_cell {name size} {
+    kitcell $name sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+    set ::capacitor_size($name) $size
 }
 
 # A MIM over the rows. A via2 may not touch it, so the bottom plate is reached in
-# its met3 margin on the right and the top plate by met4 out to a via stack on the
-# left.
-proc mim {size cx cy top top_channel bottom bottom_channel} {
-    set half [expr {$size / 2.0}]
-    place mim_$size $cx $cy
+# its met3 margin on the right and the top plate by met4 out to a via stack 1.34 um
+# clear of the MIM on the left. The kit's cell reaches 0.93 um past the capacitor
+# on met3, with a contact column on its right, so a neighbour's via stack must
+# keep clear of both.
+proc capacitor {name cx cy top top_channel bottom bottom_channel} {
+    set half [expr {$::capacitor_size($name) / 2.0}]
+    place $name $cx $cy
     set bottom_x [expr {$cx + $half + 0.2}]
     via2 $bottom_x $::track($bottom_channel,$bottom)
     lappend ::reach($bottom_channel,$bottom) $bottom_x

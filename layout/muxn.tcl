@@ -5,9 +5,9 @@ cd build/layout
 file delete {*}[glob -nocomplain muxn_*]
 
 kitcell muxn_segment sky130_fd_pr__res_high_po_0p35 {w 0.35 l 53 guard 0}
-kitcell muxn_cap_3 sky130_fd_pr__cap_mim_m3_1 {w 3 l 3}
-kitcell muxn_cap_4 sky130_fd_pr__cap_mim_m3_1 {w 4 l 4}
-kitcell muxn_cap_30 sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
+capacitor_cell muxn_cap_3 3
+capacitor_cell muxn_cap_4 4
+capacitor_cell muxn_cap_30 30
 
 begin muxn_core
 
@@ -166,40 +166,24 @@ proc serpentine {x y first last channel} {
 serpentine -35.92 -7.5 sink_source tap_n2 C0
 serpentine 66.0 -7.5 vss release.source C2
 
-# MIM capacitors over the rows. A via2 may not touch the MIM, so the bottom plate
-# is reached in its met3 margin on the right and the top plate by met4 out to a
-# via stack 1.34 um clear of the MIM on the left.
+# MIM capacitors over the rows
 
-proc capacitor {size cx cy top top_channel bottom bottom_channel} {
-    place muxn_cap_$size $cx $cy
-    set half [expr {$size / 2.0}]
-    set bottom_x [expr {$cx + $half + 0.2}]
-    via2 $bottom_x $::track($bottom_channel,$bottom)
-    lappend ::reach($bottom_channel,$bottom) $bottom_x
-    set top_x [expr {$cx - $half - 2.32}]
-    set top_y $::track($top_channel,$top)
-    via3 $top_x $top_y
-    via2 $top_x $top_y
-    rect metal4 [expr {$top_x - 0.2}] [expr {$top_y - 0.2}] [expr {$cx - $half}] [expr {$top_y + 0.2}]
-    lappend ::reach($top_channel,$top) $top_x
-}
-
-capacitor 30 18 7.2 sink_gate C0 tap_n2 C0
-capacitor 30 18 48 release_gate C3 tap_n1 C3
+capacitor muxn_cap_30 18 7.2 sink_gate C0 tap_n2 C0
+capacitor muxn_cap_30 18 48 release_gate C3 tap_n1 C3
 set y [expr {$track(C0,tap_n2) - 0.6}]
-capacitor 4 39 $y sink_on C0 tap_n2 C0
-capacitor 4 47 $y sink_off C0 tap_n2 C0
+capacitor muxn_cap_4 39 $y sink_on C0 tap_n2 C0
+capacitor muxn_cap_4 47 $y sink_off C0 tap_n2 C0
 set y [expr {$track(C1,tap_n1) + 1.2}]
-capacitor 4 6.5 $y ground_n1 C1 tap_n1 C1
-capacitor 4 14.5 $y ground_n1b C1 tap_n1 C1
-capacitor 4 22.5 $y negative_n1 C1 tap_n1 C1
-capacitor 4 30.5 $y negative_n1b C1 tap_n1 C1
+capacitor muxn_cap_4 6.5 $y ground_n1 C1 tap_n1 C1
+capacitor muxn_cap_4 14.5 $y ground_n1b C1 tap_n1 C1
+capacitor muxn_cap_4 22.5 $y negative_n1 C1 tap_n1 C1
+capacitor muxn_cap_4 30.5 $y negative_n1b C1 tap_n1 C1
 set y [expr {$track(C3,vss) - 0.6}]
-capacitor 3 39.5 $y ground_vdd C3 vss C3
-capacitor 3 46.5 $y ground_vddb C3 vss C3
+capacitor muxn_cap_3 39.5 $y ground_vdd C3 vss C3
+capacitor muxn_cap_3 46.5 $y ground_vddb C3 vss C3
 set y [expr {$track(C3,vss) + 0.6}]
-capacitor 3 53.5 $y negative_vdd C3 vss C3
-capacitor 3 60.5 $y negative_vddb C3 vss C3
+capacitor muxn_cap_3 53.5 $y negative_vdd C3 vss C3
+capacitor muxn_cap_3 60.5 $y negative_vddb C3 vss C3
 
 # met3 spines left of the rows, two nets to a column where their channels do not
 # overlap

@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 file mkdir build/layout
 cd build/layout
-file delete {*}[glob -nocomplain mp_* mim_* muxp_*]
+file delete {*}[glob -nocomplain mp_* muxp_*]
 
 set pitch 0.6
 set gap 1.2
@@ -13,10 +13,10 @@ proc finish {cell} {
     gds write $cell
 }
 
-mim_cell 4
-mim_cell 5
-mim_cell 22
-mim_cell 38
+capacitor_cell mp_cap_4 4
+capacitor_cell mp_cap_5 5
+capacitor_cell mp_cap_22 22
+capacitor_cell mp_cap_38 38
 
 # NMOS in the substrate below, PMOS in n-wells at vddl and vdd above
 proc mp_shift_in {} {
@@ -146,7 +146,7 @@ proc mp_limiter {cell isolated} {
         rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$right + 0.5}] [expr {$upper + 0.92}]
     }
 
-    mim 22 15 2 cp high lo low
+    capacitor mp_cap_22 15 2 cp high lo low
     route {gs -1.2 gp -2.0 xs -2.8 xp1 -3.6 xp2 -4.4}
     foreach {net channel} {a middle b middle sel middle hold middle node high hi high keep high lo low body low} {
         port_label $net $channel
@@ -170,7 +170,7 @@ proc mp_diode {} {
     tap n $well_tap 0 4 well drains up
     rect nwell -0.5 -0.5 [expr {$well_tap + 0.67}] 4.5
 
-    mim 5 5.5 5.3 well drains anode drains
+    capacitor mp_cap_5 5.5 5.3 well drains anode drains
     route {cathode -1.2 anode -2.0}
     foreach {net channel} {anode drains cathode drains well drains} { port_label $net $channel }
     finish mp_diode
@@ -221,8 +221,9 @@ proc mp_release {} {
     tap n $vdd_tap $upper [expr {$upper + 0.42}] vdd high up
     rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$vdd_tap + 0.67}] [expr {$upper + 0.92}]
 
-    mim 38 22 3 cd low vss low
-    mim 4 48 [expr {($::track(low,guard) + $::track(low,vss)) / 2}] guard low vss low
+    # C_D, and the guard capacitor clear of its plate
+    capacitor mp_cap_38 22 3 cd low vss low
+    capacitor mp_cap_4 48 [expr {($::track(low,guard) + $::track(low,vss)) / 2}] guard low vss low
     route {g1b -1.2 g1 -2.0 g2 -2.8 g2b -3.6 vdd -4.4}
     foreach {net channel} {rel middle relb middle phi1 middle phi2 middle electrode low vss low vdd high} {
         port_label $net $channel
