@@ -37,11 +37,12 @@ drawn (see Layout), but the macro still simulates muxp and muxn from their schem
 so no figure below is from an extracted netlist, and the model is not built yet, so
 none is from the model. The run took the well junctions of muxn and muxp from earlier
 outlines. muxn's were larger than the drawn ones, and muxp's were smaller at tap_p2
-and tap_p3 (148.8 and 197.3 um2 against the drawn 310.1 and 883.2 um2). That run ended in SIGNOFF FAIL, because the pending list of that
-clone still held older reasons and had no rows for device_ratings_wake and
-device_ratings_reset, which are listed now with the figures below. signoff/pending
-lists every row that is not met, with its reason. The stretch row of 15 V is missed
-at ss_cold, ss_hot and tt.
+and tap_p3 (148.8 and 197.3 um2 against the drawn 310.07 and 883.17 um2). A latch run
+at tt with the drawn junctions gave 14.41 V held, 21.5 mV of ripple and 47.1 nW. The
+whole run ended in SIGNOFF FAIL, because the pending list of that clone still held
+older reasons and had no rows for device_ratings_wake and device_ratings_reset, which
+are listed now with the figures below. signoff/pending lists every row that is not
+met, with its reason. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -156,8 +157,8 @@ they lower run. A stopped clock with both pairs released was not simulated.
 
 Every well and deep n-well junction of the drawn cores is a kit diode instance in
 muxp_wells or muxn_wells, which muxp and muxn instance beside their cores, sized from
-the drawn outline that a comment beside it gives. Isolated p-wells use the kit's rs-free p-well junction
-through spice/wells.spice.
+the drawn outline that a comment beside it gives. Isolated p-wells use the kit's
+rs-free p-well junction through spice/wells.spice.
 
 ## Layout
 
