@@ -387,3 +387,38 @@ Placing kit cells
 ``load`` on a cell whose .mag already existed painted over the old drawing, and
 ``getcell`` places a cell by its bounding box rather than its origin. The scripts
 delete their own outputs first and place with ``getcell NAME child 0 0``.
+
+MIM via stack on a neighbour's plate
+------------------------------------
+
+The guard capacitor of mp_release first had its top-plate via stack 2.32 um to its
+left, as in muxn, where it landed on the met3 plate of C_D beside it. The kit's MIM
+cell reaches 0.93 um past the capacitor on met3 and carries a met4 contact column on
+its right. LVS found guard joined to vss (six MIMs against seven) and DRC a met4
+spacing error. The guard capacitor was moved right until its stack clears C_D.
+
+Supply spine through another net's column
+-----------------------------------------
+
+muxp_core first let nets whose spines do not overlap in y share a met3 column.
+pair_core then carried the supply spines down to its buses through the spine of sel1b,
+below vddl in the same column, and LVS found vddl and sel1b joined. The supplies, and
+every net that reaches more than one stack, now keep columns of their own.
+
+Short spines below the met3 minimum area
+----------------------------------------
+
+A spine with a single via2 was 0.34 um square, under the 0.24 um2 minimum area of met3
+(met3.6). Every spine is now drawn at least 0.8 um long.
+
+False stress from trapezoidal steps
+-----------------------------------
+
+A held-reset run at tt reported -1.82 V of body-source reverse margin on the PMOS of
+mn_drive whose source is the weakly held node pull_up: one accepted timepoint after a
+21 us step put that node at -7.3 V, with its neighbours at -1.0 V. The same run gave a
+MIM margin of 1.12 V. A rerun with a charge tolerance of 1e-16 in place of 1e-14 gave
+neither, with every other margin within 17 mV, but took 1.8 times as long. Gear
+integration agreed with it on every margin (MIM 1.57 V) at 1.15 times the trapezoidal
+run time, so the three benches that the stress measurement rates (stress,
+stress_reset, wake) use Gear.
