@@ -3,21 +3,32 @@ stress_reset: both pairs held, then reset held for 60 ms with the clock running,
 .include $ROOT/benches/supplies_charged.spice
 .param dwell_cycles=0 release_cycles=0
 
-* Both pairs ramp at the shortest dwell from 8 ms and hold at tap_p3 by 20 ms. Reset
-* is held from 20 ms to 80 ms: the sequencer opens every switch, grounds and releases
-* both pairs with the clock running, and stops the pump while reset stays low. The run
-* ends after the restart.
-vclock clock_source 0 pulse(0 {vddl} 100u 20n 20n 100u 200u)
-vreset reset_source 0 pwl(0 0 500u 0 500.02u {vddl} 20.05m {vddl} 20.05002m 0 80.05m 0 80.05002m {vddl})
+* Both pairs ramp at the shortest dwell from power-up and hold at tap_p3 from 14.5 ms.
+* Reset is held from 18.65 ms to 78.65 ms: the sequencer opens every switch, grounds
+* and releases both pairs with the clock running, and stops the pump by 25.8 ms. The
+* run ends after the restart.
+* The clock runs at 2 kHz, the latch frequency, while the pump is stopped, because
+* each clock edge costs about 45 timepoints even then. The three pulse trains follow
+* each other in series with no overlap, and each ends after its last pulse, so it
+* places no breakpoints later on.
+vclock_fast clock_source clock_slow pulse(0 {vddl} 100u 20n 20n 100u 200u 130)
+vclock_slow clock_slow clock_restart pulse(0 {vddl} 26.25m 20n 20n 250u 500u 104)
+vclock_restart clock_restart 0 pulse(0 {vddl} 78.1m 20n 20n 100u 200u)
+vreset reset_source 0 pwl(0 0 500u 0 500.02u {vddl} 18.65m {vddl} 18.65002m 0 78.65m 0 78.65002m {vddl})
 venable enable_source 0 {vddl}
-vta1 target_a1_source 0 pwl(0 0 8m 0 8.00002m {vddl})
-vta0 target_a0_source 0 pwl(0 0 8m 0 8.00002m {vddl})
-vtb1 target_b1_source 0 pwl(0 0 8m 0 8.00002m {vddl})
-vtb0 target_b0_source 0 pwl(0 0 8m 0 8.00002m {vddl})
-vna negative_a_source 0 pwl(0 0 8m 0 8.00002m {vddl})
-vnb negative_b_source 0 pwl(0 0 8m 0 8.00002m {vddl})
+vta1 target_a1_source 0 pwl(0 0 600u 0 600.02u {vddl})
+vta0 target_a0_source 0 pwl(0 0 600u 0 600.02u {vddl})
+vtb1 target_b1_source 0 pwl(0 0 600u 0 600.02u {vddl})
+vtb0 target_b0_source 0 pwl(0 0 600u 0 600.02u {vddl})
+vna negative_a_source 0 pwl(0 0 600u 0 600.02u {vddl})
+vnb negative_b_source 0 pwl(0 0 600u 0 600.02u {vddl})
 
-.tran 1u 86m 0 20u
+* Gear integration, because trapezoidal steps with the default charge tolerance gave
+* a one-point spike of -7.3 V on a weakly held node and a MIM margin 0.45 V too low
+* in the held-reset run at tt. Gear agreed with a charge tolerance of 1e-16 on every
+* margin within 17 mV, at 0.63 of its run time.
+.option method=gear
+.tran 1u 85m 0 20u
 .control
 save all
 run
