@@ -218,13 +218,17 @@ its netlists, benches, stress script and sequencer and ran them at tt.
      - A relaxed tolerance made a near-floating node in mn_drive fall to -14 V.
      - medium
      - No tolerance is relaxed. The starved devices of mn_drive sit on the rail
-       side, so no node there floats.
-     - stress
+       side, so no node there floats. The default trapezoidal steps still put
+       pull_up at -7.3 V for one timepoint in a held-reset run, which a charge
+       tolerance of 1e-16 and Gear integration both removed with every other margin
+       within 17 mV, so the benches that the stress measurement rates use Gear.
+     - stress, stress_reset, wake
    * - 26
      - The CPU time of the whole run is over its budget, from the cost of each
        clock edge and long runs.
      - medium
      - KLU for every simulation (the same figures in 0.63 of the time), a latch
        bench that starts below its settled levels with static selects, shorter
-       benches, and a cheaper clock edge.
+       benches, a cheaper clock edge, steps of at most 0.5 us in negpeak, and a
+       2 kHz clock while the held reset has stopped the pump.
      - the run table in the README
