@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 140 550 0 1 {name=l59 lab=keep}
 C {devices/lab_pin.sym} 140 580 0 1 {name=l60 lab=hi}
 C {devices/lab_pin.sym} 100 580 0 0 {name=l61 lab=sel}
 C {devices/lab_pin.sym} 140 610 0 1 {name=l62 lab=xp2}
-T {0.42 / 1, holds the node at hi while the tap above is selected, so a step on the next chain node cannot lift it} 320 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 580 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1
+T {1 / 0.5, holds the node at hi while the tap above is selected, stiff enough that the first dump on the next chain node, coupled through D1 and its well capacitor, cannot lift it} 320 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 380 580 0 0 {name=M16 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -177,3 +177,13 @@ C {devices/lab_pin.sym} 400 550 0 1 {name=l63 lab=hi}
 C {devices/lab_pin.sym} 400 580 0 1 {name=l64 lab=hi}
 C {devices/lab_pin.sym} 360 580 0 0 {name=l65 lab=hold}
 C {devices/lab_pin.sym} 400 610 0 1 {name=l66 lab=node}
+T {0.42 / 1, holds xp1 at keep while deselected, because b alone leaves it floating for half of each cycle} 580 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 580 0 0 {name=M17 W=0.42 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 660 550 0 1 {name=l67 lab=keep}
+C {devices/lab_pin.sym} 660 580 0 1 {name=l68 lab=hi}
+C {devices/lab_pin.sym} 620 580 0 0 {name=l69 lab=sel}
+C {devices/lab_pin.sym} 660 610 0 1 {name=l70 lab=xp1}
