@@ -70,3 +70,10 @@ C {devices/opin.sym} -700 -140 0 0 {name=p3 lab=outb}
 C {devices/iopin.sym} -700 -110 0 0 {name=p4 lab=vddl}
 C {devices/iopin.sym} -700 -80 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 -50 0 0 {name=p6 lab=vss}
+T {4 x 4 um on each output, because an output with no load was pulled 0.66 V below vss through the writer's gate when the vddl input fell in about 1 ns} -460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 320 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 290 0 1 {name=l25 lab=out}
+C {devices/lab_pin.sym} -400 350 0 1 {name=l26 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -140 320 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -140 290 0 1 {name=l27 lab=outb}
+C {devices/lab_pin.sym} -140 350 0 1 {name=l28 lab=vss}
