@@ -8,7 +8,6 @@ limiter: one muxp ramped through its three taps at 5 kHz, held, then released
 .param t_select3 = {t_select1 + 32 * period}
 .param t_drop = {t_select3 + 60 * period}
 .param t_release = {t_drop + period}
-.param t_stop = {t_release + 80 * period}
 
 * supplies
 vsupply vdd_source 0 {vdd}
@@ -73,19 +72,13 @@ xmuxp select1 select2 select3 release phi1 phi2 fly1a fly1b fly2a fly2b vdd tap_
 celectrode electrode 0 10p
 cwire electrode 0 0.5p
 
-.save v(electrode) v(tap_p2) v(tap_p3) v(vdd) v(vddl)
-.save v(xmuxp.node1) v(xmuxp.node2) v(xmuxp.node3)
-.save v(xmuxp.well1) v(xmuxp.well2)
-.save v(xmuxp.xlimit3.cp) v(xmuxp.xlimit3.gs) v(xmuxp.xlimit3.gp)
-.save v(xmuxp.xlimit2.gs) v(xmuxp.xlimit2.gp)
-.save i(vsense2) i(vsense3) i(vsupply) i(vlogic) i(vtap2) i(vtap3) i(vfly1a) i(vfly1b) i(vfly2a) i(vfly2b) i(vphi1) i(vphi2)
-.save v(fly1a_source) v(fly1b_source) v(fly2a_source) v(fly2b_source) v(phi1_source) v(phi2_source)
-.save v(tap2_source) v(tap3_source) v(vdd_source) v(vddl_source)
-
-.tran 2u {t_stop}
+* stop 80 periods after the release, written out for the stress script
+.tran 2u 34.85m
 
 .control
+save all
 run
+write limiter.raw
 let period = 200u
 let t_select1 = 1.25 * period
 let t_select3 = t_select1 + 32 * period
