@@ -45,6 +45,9 @@ proc mp_shift_in {} {
     rect nwell -0.5 [expr {$upper - 0.5}] [expr {$vddl_tap + 0.67}] [expr {$upper + 0.92}]
     rect nwell [expr {$vdd_left - 0.5}] [expr {$upper - 0.5}] [expr {$vdd_tap + 0.67}] [expr {$upper + 0.92}]
 
+    # output loads, side by side so that the second top plate's via stack clears the first
+    capacitor mp_cap_4 4 -0.5 out low vss low
+    capacitor mp_cap_4 12 -0.5 outb low vss low
     route {inb -1.2 out -2.0 outb -2.8}
     foreach {net channel} {in middle out middle outb middle vddl high vdd high vss low} {
         port_label $net $channel
@@ -127,15 +130,16 @@ proc mp_limiter {cell isolated} {
     set left 8.5
     set x [strip p $left $upper 0.42 {gs {1 a} hi {1 gp} gs} down middle high]
     set x [strip p [expr {$x + 0.6}] $upper 0.42 {gp {1 b} hi {1 gs} gp {1 sel} hi} down middle high]
-    set x [strip p [spaced $x n $upper 0.42 hi high up] $upper 0.42 {cp {1 gs} hi {1 hold} node {1 gp} cp} down middle high]
-    set x [strip p [expr {$x + 0.6}] $upper 0.42 {xp1 {1 b} keep {1 sel} xp2} down middle high]
-    set x [strip p [expr {$x + 0.6}] $upper 0.42 {xs {1 gp} keep} down middle high]
+    set x [strip p [spaced $x n $upper 0.42 hi high up] $upper 0.42 {hi {1 gs} cp {1 gp} node} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 1 {node {0.5 hold} hi} down middle high]
+    set x [strip p [expr {$x + 0.6}] $upper 0.42 {xp2 {1 sel} keep {1 b} xp1 {1 sel} keep {1 gp} xs} down middle high]
     set hi_tap [expr {$x + 0.8}]
     tap n $hi_tap $upper [expr {$upper + 0.42}] hi high up
     set right [expr {$hi_tap + 0.17}]
 
+    # wells reach 0.5 um (deep n-well 1 um) above M16, the one 1 um wide PMOS
     if {$isolated} {
-        set deep [list -2.0 -2.2 [expr {$right + 2.0}] [expr {$upper + 1.42}]]
+        set deep [list -2.0 -2.2 [expr {$right + 2.0}] [expr {$upper + 2.0}]]
         rect dnwell {*}$deep
         lassign $deep x1 y1 x2 y2
         rect nwell [expr {$x1 - 0.55}] [expr {$y1 - 0.55}] [expr {$x2 + 0.55}] [expr {$y2 + 0.55}]
@@ -143,7 +147,7 @@ proc mp_limiter {cell isolated} {
         erase nwell
         paint pwell
     } else {
-        rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$right + 0.5}] [expr {$upper + 0.92}]
+        rect nwell [expr {$left - 0.5}] [expr {$upper - 0.5}] [expr {$right + 0.5}] [expr {$upper + 1.5}]
     }
 
     capacitor mp_cap_22 15 2 cp high lo low

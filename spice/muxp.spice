@@ -53,13 +53,13 @@ xwells vss vdd vddl tap_p2 tap_p3 well1 well2 node3 muxp_wells
 * nearest kit model of an n-well or deep n-well to the substrate.
 
 * n-wells at vdd: four input shifters, cell 1 and the release drivers
-xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=78.19 perim=127.16
+xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=91.72 perim=129.9
 * n-wells at vddl: the input inverters of the four input shifters
 xnwell_vddl vss vddl sky130_fd_pr__model__parasitic__diode_ps2dn area=16.2 perim=34.16
 * n-wells at tap_p2: cell 2 and the PMOS of xup2 and xup3a
-xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=310.07 perim=243.26
-* deep n-wells at tap_p3 under cell 3 (33.21 x 10.24) and xup3b (50.9 x 10.67)
-xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=883.17 perim=210.04
+xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=323.6 perim=246
+* deep n-wells at tap_p3 under cell 3 (34 x 10.82) and xup3b (50.9 x 10.67)
+xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=910.98 perim=212.78
 * their p-wells at tap_p2, 8.81 x 2.05 under cell 3's NMOS and 4.94 x 2.05 under the
 * keepers of xup3b
 xwell3 tap_p2 tap_p3 well_pw2nd area=28.19 perim=35.7

@@ -207,12 +207,15 @@ whose n-well holds their PMOS and surrounds a p-well at tap_p2 with the NMOS of 
 or the keepers of xup3b. xup2 and xup3a use mp_shift_up_substrate, with their keepers in
 the substrate. D1, D2 and D3 each have an n-well of their own, at well1, well2 and
 node3. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
-(22 x 22 um) between cp and the cell's lo, the 5 x 5 um capacitors of D1 and D2 between
-well and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release
-path at vss, so none spans more than one VDD. The limiter cells and the release path
+(22 x 22 um) between cp and the cell's lo, the 4 x 4 um capacitors of each input
+shifter between its outputs and vss, the 5 x 5 um capacitors of D1 and D2 between well
+and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
+vss, so none spans more than one VDD. The limiter cells and the release path
 bring the gates of both rows to the middle channel, so their NMOS and PMOS are placed
-apart in x. The well outlines are summed per net beside the junction instances in
-spice/muxp.spice.
+apart in x. M16 of each limiter cell is 1 um wide and the other PMOS of its row are
+0.42 um, so the n-well of cells 1 and 2 ends 0.5 um above M16 and the deep n-well of
+cell 3 ends 1 um above it. The well outlines are summed per net beside the junction
+instances in spice/muxp.spice.
 
 ### pair_core
 
@@ -235,14 +238,14 @@ same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
-| pair_core | 340.59 x 121.60 | 41416 | no violation | 238 devices and 25 ports match |
-| muxp_core | 207.04 x 117.41 | 24309 | no violation | 125 devices and 19 ports match |
+| pair_core | 340.59 x 121.60 | 41416 | no violation | 249 devices and 25 ports match |
+| muxp_core | 207.04 x 117.41 | 24309 | no violation | 136 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
-| mp_shift_in | 14.21 x 11.37 | 162 | no violation | 6 devices and 6 ports match |
+| mp_shift_in | 17.92 x 11.37 | 204 | no violation | 8 devices and 6 ports match |
 | mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
 | mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
-| mp_limiter | 33.20 x 22.40 | 744 | no violation | 17 devices and 9 ports match |
-| mp_limiter_isolated | 35.25 x 22.40 | 790 | no violation | 17 devices and 9 ports match |
+| mp_limiter | 33.99 x 22.40 | 761 | no violation | 18 devices and 9 ports match |
+| mp_limiter_isolated | 36.04 x 22.40 | 807 | no violation | 18 devices and 9 ports match |
 | mp_diode | 11.12 x 9.84 | 109 | no violation | 4 devices and 3 ports match |
 | mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
 | mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
