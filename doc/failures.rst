@@ -212,8 +212,8 @@ Node1 lifted by node2 before phi2
 Cells 2 and 3 dump on the pump edge, about 50 ns before cell 1 dumps in phi2. In
 between, node1 floated and rose with node2 through D1, and S_P1's drain junction
 went 0.97 V forward into its n-well at vdd. A PMOS now holds node1 at vdd while
-select 2 is up, which brings the overshoot to 0.26 V in the limiter bench and 0.39 V
-in the stress run at tt. Still open on the device-rating rows.
+select 2 is up. Widened to 1 / 0.5, it brings the overshoot in the stress run at tt
+from 0.39 V to 0.12 V.
 
 Release switches leak by gate-induced drain leakage
 ---------------------------------------------------
@@ -422,3 +422,40 @@ neither, with every other margin within 17 mV, but took 1.8 times as long. Gear
 integration agreed with it on every margin (MIM 1.57 V) at 1.15 times the trapezoidal
 run time, so the three benches that the stress measurement rates (stress,
 stress_reset, wake) use Gear.
+
+Limiter stack node lifted above tap_p3 while deselected
+-------------------------------------------------------
+
+In a deselected limiter cell, xp1 sits between M8 (gate gs) and M9 (gate b). While b
+is high both are off, because xp2 is kept at the keep rail and M9 cannot pass it, and
+M14 is off too. The rising edge of b lifted xp1 by about 0.7 V, and when tap_p3
+drooped after pair a stepped down, xp1 of cell 3 stood 0.49 V (tt) and 0.56 V
+(ff_cold) above it, forward-biasing the drain of M14 into the tap_p3 n-well. A second
+0.42 / 1 keeper (M17), gated by the select, now holds xp1 whenever the cell is
+deselected, and no limiter keeper appears in the stress runs.
+
+Select shifter outputs pulled below vss
+---------------------------------------
+
+Several outputs of the muxp input shifters drive nothing (sel1b) or a single gate.
+When a vddl select or release input fell in about 1 ns, the gate of the writer NMOS
+pulled its output 0.5 to 0.66 V below vss (stress run at ff_cold). A 4 x 4 um MIM
+from each output of mp_shift_in to vss now holds them. The same fix on mp_shift_up
+was not kept. Capacitors on its writer nodes made the limiter run more than three
+times slower, and capacitors on its outputs, together with the other changes,
+stopped the limiter bench with a timestep too small at 5.4 ms (tt). Those nodes still
+dip 0.3 to 0.6 V at a select edge.
+
+Select-driven ties for the chain wells
+--------------------------------------
+
+Two ties of the D1 and D2 wells to the upper side while the next tap is selected were
+simulated and not kept. A static PMOS from tap_k to the well of D(k-1), enabled by
+select k, turned on the selector to the anode, whose gate (the cathode) sat more than
+a threshold below the tied well. tap_p2 sank from 6.15 to 4.3 V into node1 and the
+limiter ramp stopped at 1.2 V. A PMOS from C_Pk to the same well, gated with S_Pk,
+slowed the limiter run at ss_cold more than fivefold from the select-3 edge. The first
+dump of each step moves the cathode about 1.5 V in about 3 ns, into the range where
+neither cross-coupled selector conducts, so a tie of these wells must also switch
+both selectors off while it holds the well. D1 stays 0.46 V (tt) and 0.44 V (ff_cold)
+beyond the forward limit in the stress run.
