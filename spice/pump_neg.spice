@@ -6,7 +6,7 @@
 xstage1 phase_a phase_b vss tap_n1 fly1a fly1b vdd well1a well1b pump_xneg
 
 * second-stage plates swing tap_n1 to vss, driven from the stage-1 flying nodes
-xdrive fly1b fly1a plate2a plate2b vss tap_n1 tap_n1 pump_drive
+xdrive fly1b fly1a plate2a plate2b vss tap_n1 tap_n1 tap_n1 pump_drive
 xstage2 plate2a plate2b tap_n1 tap_n2 fly2a fly2b vss well2a well2b pump_xneg
 
 * wells

@@ -51,3 +51,24 @@ C {devices/opin.sym} -500 -110 0 0 {name=p4 lab=out_b}
 C {devices/iopin.sym} -500 -80 0 0 {name=p5 lab=high}
 C {devices/iopin.sym} -500 -50 0 0 {name=p6 lab=low}
 C {devices/iopin.sym} -500 -20 0 0 {name=p7 lab=nbody}
+T {1 / 0.5, low_well to low while high is above it} -220 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 100 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l17 lab=low_well}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l18 lab=high}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l19 lab=low}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l20 lab=low_well}
+T {1 / 0.5, low_well to high while low is above it} 80 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 100 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l21 lab=low_well}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l22 lab=low}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l23 lab=high}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l24 lab=low_well}
+C {devices/iopin.sym} -500 10 0 0 {name=p8 lab=low_well}

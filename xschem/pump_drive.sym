@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -70 60 -70 {}
-L 4 -60 70 60 70 {}
-L 4 -60 -70 -60 70 {}
-L 4 60 -70 60 70 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -70 -60 90 {}
+L 4 60 -70 60 90 {}
 L 4 -80 -40 -60 -40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=in_a dir=in}
 T {in_a} -55 -46 0 0 0.15 0.15 {}
@@ -33,4 +33,7 @@ L 4 80 40 60 40 {}
 B 5 77.5 37.5 82.5 42.5 {name=nbody dir=inout}
 T {nbody} 55 34 0 1 0.15 0.15 {}
 T {@symname} -50 -90 0 0 0.2 0.2 {}
-T {@name} -50 72 0 0 0.2 0.2 {}
+L 4 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=low_well dir=inout}
+T {low_well} 55 54 0 1 0.15 0.15 {}
+T {@name} -50 92 0 0 0.2 0.2 {}
