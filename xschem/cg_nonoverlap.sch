@@ -91,3 +91,23 @@ C {devices/opin.sym} -500 -50 0 0 {name=p6 lab=phi1}
 C {devices/opin.sym} -500 -20 0 0 {name=p7 lab=phi2}
 C {devices/iopin.sym} -500 10 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -500 40 0 0 {name=p9 lab=vss}
+T {0.5 / 0.5, empties slow_b once phase_b is high} 380 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=M19 W=0.5 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l35 lab=slow_b}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l36 lab=phase_b}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l38 lab=vss}
+T {0.5 / 0.5, empties slow_a once phase_a is high} 680 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 300 0 0 {name=M20 W=0.5 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l39 lab=slow_a}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l40 lab=phase_a}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l42 lab=vss}

@@ -292,3 +292,27 @@ C {devices/opin.sym} -500 -80 0 0 {name=p5 lab=run_s}
 C {devices/opin.sym} -500 -50 0 0 {name=p6 lab=run_n}
 C {devices/iopin.sym} -500 -20 0 0 {name=p7 lab=vddl}
 C {devices/iopin.sym} -500 10 0 0 {name=p8 lab=vss}
+T {18 fF, takes the channel charge of M9 as master_n rises} -220 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 900 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 870 0 1 {name=l113 lab=m3}
+C {devices/lab_pin.sym} -200 930 0 1 {name=l114 lab=vddl}
+T {18 fF, takes the channel charge of M12 as master_n falls} 80 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 900 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 870 0 1 {name=l115 lab=m4}
+C {devices/lab_pin.sym} 100 930 0 1 {name=l116 lab=vss}
+T {18 fF, takes the channel charge of M13 as master_n rises} 380 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 870 0 1 {name=l117 lab=s1}
+C {devices/lab_pin.sym} 400 930 0 1 {name=l118 lab=vddl}
+T {18 fF, takes the channel charge of M16 as master_n falls} 680 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 870 0 1 {name=l119 lab=s2}
+C {devices/lab_pin.sym} 700 930 0 1 {name=l120 lab=vss}
+T {18 fF, takes the channel charge of M19 as run_s rises} -220 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 1100 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -200 1070 0 1 {name=l121 lab=s3}
+C {devices/lab_pin.sym} -200 1130 0 1 {name=l122 lab=vddl}
+T {18 fF, takes the channel charge of M22 as run_s falls} 80 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1100 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 1070 0 1 {name=l123 lab=s4}
+C {devices/lab_pin.sym} 100 1130 0 1 {name=l124 lab=vss}
