@@ -105,12 +105,12 @@ C {devices/iopin.sym} -500 -110 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -500 -80 0 0 {name=p5 lab=fly_a}
 C {devices/iopin.sym} -500 -50 0 0 {name=p6 lab=fly_b}
 C {devices/iopin.sym} -500 -20 0 0 {name=p7 lab=pbody}
-T {195 kOhm, holds the well at out while both selectors are off} -220 430 0 0 0.2 0.2 {}
+T {200 kOhm, holds the well at out while both selectors are off} -220 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 500 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -200 470 0 1 {name=l46 lab=well_a}
 C {devices/lab_pin.sym} -200 530 0 1 {name=l47 lab=out}
 C {devices/lab_pin.sym} -220 500 0 0 {name=l48 lab=well_a}
-T {195 kOhm, holds the well at out while both selectors are off} 80 430 0 0 0.2 0.2 {}
+T {200 kOhm, holds the well at out while both selectors are off} 80 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=R2 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 470 0 1 {name=l49 lab=well_b}
 C {devices/lab_pin.sym} 100 530 0 1 {name=l50 lab=out}
