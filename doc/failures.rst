@@ -421,7 +421,9 @@ MIM margin of 1.12 V. A rerun with a charge tolerance of 1e-16 in place of 1e-14
 neither, with every other margin within 17 mV, but took 1.8 times as long. Gear
 integration agreed with it on every margin (MIM 1.57 V) at 1.15 times the trapezoidal
 run time, so the three benches that the stress measurement rates (stress,
-stress_reset, wake) use Gear.
+stress_reset, wake) use Gear. Wake runs with trapezoidal steps had shown the same
+kind of single timepoint on pull_up at tt and ff_cold (-6.09 V and -8.14 V at the
+first negative switch) while the pump changes moved the timepoints there.
 
 Limiter stack node lifted above tap_p3 while deselected
 -------------------------------------------------------
@@ -459,3 +461,98 @@ dump of each step moves the cathode about 1.5 V in about 3 ns, into the range wh
 neither cross-coupled selector conducts, so a tie of these wells must also switch
 both selectors off while it holds the well. D1 stays 0.46 V (tt) and 0.44 V (ff_cold)
 beyond the forward limit in the stress run.
+
+Stage-2 input switches forward-biased at start-up
+-------------------------------------------------
+
+The stage-2 input NMOS of pump_pos sat in a p-well at tap_p2. At each of the
+first edges from zero a stage-2 flying node fell below tap_p2 by up to the
+stage's swing before the cross-coupled switch on it conducted, and the drain
+junction went 0.80 V forward in the wake run at tt. The p-well (body2) is now
+held at the lower of vdd and tap_p2 by two selectors in pump_drive, so a dip
+must reach vdd before it forward-biases. What remains is 0.47 V at tt during
+the supply ramp, while both selectors are off.
+
+Output switch wells left behind at the first edges
+--------------------------------------------------
+
+While a flying node and its tap are within a threshold of each other neither
+well selector conducts, so during the supply ramp the output switch wells of
+pump_pos lagged their terminals by up to 0.64 V. A 200 kOhm res_high_po from
+each well to its tap now sets the well in that state. The first edges from
+zero still lift a flying node by nearly the whole swing above its discharged
+tap within about 1 ns, faster than the selector to the flying node turns on,
+and that junction reaches 0.72 V forward at tt (0.1 ms, stage 1) and 0.60 V
+(stage 2). The same happens in pump_neg when a discharged electrode joins
+tap_n2 (0.67 V at tt at the first negative switch). The resistor makes that
+case worse, because the selector must carry its current while the flying node
+is past the tap (stress run at tt: 0.68 V from 0.53 V on pump_neg stage 2).
+
+Tried and not kept: the flying-side selector gated by the opposite flying
+node, which follows the rising edge but drags the well down on the falling one
+(0.91 V forward into the tap side); 18 fF from each well to its flying node,
+for the same reason (0.86 V); 50 fF to 200 fF from each well to its tap, which
+slows the pull toward the flying node (1.03 V at stage 1); 1 MOhm in place of
+200 kOhm, whose poly capacitance acts as the same load (0.92 V). Weaker phase
+and plate drivers (3 / 0.5 and 1 / 0.5 pull-ups) cut the first-edge value by
+about 0.07 V but cost 2.5 nW in the latch bench at tt.
+
+Timestep too small at ff_hot on a pump_neg well
+------------------------------------------------
+
+The wake run at ff_hot stopped at 0.3 ms, at the first pump edge, with a
+timestep of 2.5e-17 s on well1a of pump_neg, a stage-1 output switch well
+that floated on its junctions between selector turn-ons. 50 fF from each
+pump_neg well to its tap let the edge pass, but the run then stopped 1 us
+later on run_n of clock_gen, at an output event of the co-simulation. With
+50 fF on the wells of both pumps it ran to the end (t90 21.3 ms), but pump_pos
+then reached 1.03 V forward at its first edges. A 200 kOhm resistor from each
+well of both pumps to its tap gives every well a DC path, and the wake run at
+ff_hot now ends with t90 21.3 ms.
+
+Charge injection into the clock sampler stacks
+----------------------------------------------
+
+The stacked clocked inverters of cg_sampler left their inner nodes isolated
+for a half period. A device turning off beside such a node put its channel
+charge there, and m3, s1 and s2 stood 0.25 V to 0.53 V beyond vddl or vss
+when run changed. 18 fF on each inner node held them, but with the clocked
+device beside master and run_n, a coarse step across a clock edge at ff_hot
+moved those nodes by more than 1 V, master followed, and run_s fell for a half
+period with run high (wake run at 20.9 ms, stress run at 24.3 ms). Every stack
+now has its clocked device at the rail and its data device at the output, so a
+stack node is tied to its rail or cut off from the output. This costs about
+6 % more timepoints in a static hold, because each stack node now swings on
+every edge.
+
+Slow nodes of the nonoverlap drained through 0.8 MOhm
+-----------------------------------------------------
+
+Once the pull-up of phi1 or phi2 turned off, its drain (slow_b, slow_a) kept
+its charge and drained through the 0.8 MOhm resistor into a phi already held
+low, an exponential tail of about 17 timepoints at every edge, and the turn-off
+kicked it above vdd. An NMOS now empties each node once its phase is high.
+Gated by early_b and early_a instead, it fought the pull-up for part of the
+edge and cost 0.9 nW in a hold.
+
+Run shifter output below vss
+----------------------------
+
+run_hv, the unused output of the run shifter, had only its own junctions, and
+the gate overlap of the 4 / 0.5 pull-down pulled it up to 0.52 V below vss as
+run_n fell. It now carries 10 fF in clock_gen. The same capacitors inside
+cg_shifter also loaded the clock shifter, slowed its edges and cost 2.5 nW in
+a hold, so they were not kept. The clock shifter output still reaches
+0.39 V below vss at ff_hot and tt.
+
+Slower plate edges cost level and timepoints
+--------------------------------------------
+
+A stage stops pumping and conducts from its tap back to its input while both
+flying nodes are near mid-swing, so every nanosecond added to a plate edge is
+charge lost. 10 kOhm and 32 kOhm in series with the stage plates lowered
+tap_p3 by 26 mV and 110 mV after 2.5 ms of a hold and raised the accepted
+timepoints by 5 % and 30 %, because the driver node behind the resistor then
+switched with no load. A weaker phase driver raised them by 4 %. The cost of
+an edge comes from about twenty separate events, about 40 % of them in the
+muxp limiter cells, so no change to one block's edge rate moves it much.
