@@ -99,7 +99,8 @@ specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at
 supply end against each temperature end, slow transistors at high supply and cold,
 fast at low supply and hot, and the passives against the transistors (ss with low R
 and C, ff with high). The figures below are from that run, on the schematic, before
-the last repairs to muxp's limiter cells and the second stage of pump_pos.
+the last repairs to muxp's limiter cells and input shifters, the wells of both pumps
+and the clock sampler, and before the cores were drawn. It was not rerun since.
 
 | Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -142,8 +143,10 @@ device to leave a rating that it held while the clock ran does so 64.8 ms after 
 stop at ss_hot and 183 ms after it at ff_hot (a limiter cell of tap_p2 whose keep
 devices forward-bias as the taps sink), so the clock may stop for at most 60 ms.
 Devices already outside their ratings while the clock runs (see the device-rating
-rows) are not counted in that figure. Enable low and reset release both pairs before
-they lower run. A stopped clock with both pairs released was not simulated.
+rows) are not counted in that figure. The clock-stop run was made before the last
+repairs to the limiter keepers, the pump wells and the clock sampler, and was not
+rerun since. Enable low and reset release both pairs before they lower run. A
+stopped clock with both pairs released was not simulated.
 
 ## Blocks
 
