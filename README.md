@@ -30,66 +30,77 @@ the g5v0d10v5 devices.
 
 ## Results
 
-Every figure below comes from one whole run of `make test` in a fresh clone (8 cores,
-empty HOME), on the schematic at the five locked corners, with junction areas on every
-device and estimated wire loads on the taps and electrodes. The core of a pair is
-drawn (see Layout), but the macro still simulates muxp and muxn from their schematic,
-so no figure below is from an extracted netlist, and the model is not built yet, so
-none is from the model. The run took the well junctions of muxn and muxp from earlier
-outlines. muxn's were larger than the drawn ones, and muxp's were smaller at tap_p2
-and tap_p3 (148.8 and 197.3 um2 against the drawn 310.07 and 883.17 um2). A latch run
-at tt with the drawn junctions gave 14.41 V held, 21.5 mV of ripple and 47.1 nW. The
-whole run ended in SIGNOFF FAIL, because the pending list of that clone still held
-older reasons and had no rows for device_ratings_wake and device_ratings_reset, which
-are listed now with the figures below. signoff/pending lists every row that is not
-met, with its reason. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
+Every figure below comes from one whole run of `.ci/run` in a fresh clone (8 cores,
+empty HOME, 54 minutes, SIGNOFF OPEN for hvgm and SIGNOFF PASS for pair_core), on the
+schematic at the five locked corners, with junction areas on every device, the well
+junctions of the drawn cores and estimated wire loads on the taps and electrodes. The
+core of a pair is drawn (see Layout) and its own row is simulated extracted, but the
+macro still simulates muxp and muxn from their schematic, so no figure in this table
+is from an extracted netlist, and the model is not built yet, so none is from the
+model. signoff/pending lists every row that is not met, with its reason. The stretch
+row of 15 V is missed at ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| held differential (V) | at least 12 | 14.39 | 13.52 | 13.76 | 15.08 | 15.15 | latch |
-| ripple (mV) | at most 100 | 22.5 | 21.3 | 24.8 | 18.1 | 18.0 | latch |
-| latch power (nW) | at most 1000 at tt (stretch 400) | 47.5 | | | | | latch |
+| held differential (V) | at least 12 | 14.39 | 13.53 | 13.76 | 15.06 | 15.14 | latch |
+| ripple (mV) | at most 100 | 22.6 | 21.4 | 24.5 | 18.9 | 17.4 | latch |
+| latch power (nW) | at most 1000 at tt (stretch 400) | 47.7 | | | | | latch |
 | actuate time (ms) | at most 25 | 12.6 | 12.6 | 12.0 | 13.0 | 12.6 | actuate |
-| disturbance (mV) | at most 200 | 45.8 | none | none | none | 99.5 | actuate |
-| start-up t90 (ms) | at most 25 | 21.1 | 20.9 | 20.3 | 21.9 | none | wake |
-| peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
-| device ratings, stress (V) | at least 0 | -0.49 | -0.49 | -0.47 | -0.56 | -0.47 | stress |
-| device ratings, wake (V) | at least 0 | -0.51 | -0.72 | -0.47 | -0.55 | none | wake |
-| device ratings, held reset (V) | at least 0 | -0.49 | -0.49 | -0.47 | -0.57 | -0.60 | stress_reset |
+| disturbance (mV) | at most 200 | 59.0 | 29.1 | 37.2 | none | 102.6 | actuate |
+| start-up t90 (ms) | at most 25 | 21.1 | none | none | none | 21.3 | wake |
+| peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.12 | negpeak |
+| device ratings, stress (V) | at least 0 | -0.47 | -0.49 | -0.47 | -0.44 | -0.42 | stress |
+| device ratings, wake (V) | at least 0 | -0.46 | none | none | none | -0.42 | wake |
+| device ratings, held reset (V) | at least 0 | -0.46 | -0.49 | -0.48 | -0.44 | -0.60 | stress_reset |
 
 A held differential is given only while every electrode still rises over the 2 ms
-window (by 4.4 to 12.5 mV), so each is a lower bound. The disturbance is given only
-where pair b moves by at most 1 mV/ms before the ramp. Pair b starts from a preloaded
-charge, and at ss_cold, ss_hot and ff_cold it was still moving by 3.4, 8.9 and
--2.1 mV/ms, because a held electrode settles against its own leakage with a time
-constant of tens of milliseconds. The largest deviation measured there anyway was 12,
-87 and 42 mV. The wake run at ff_hot stops with a timestep too small at 0.3 ms on a
-well node of pump_neg's stage-1 switches, so neither t90 nor its rating is measured
-there.
+window, so each is a lower bound. The disturbance is given only where pair b moves by
+at most 1 mV/ms before the ramp. Pair b is preloaded at the level that a 40 ms static
+hold approached at each corner, because a held electrode settles against its own
+leakage with a time constant of tens of milliseconds. After the last repairs pair b
+still moved by -1.42 mV/ms at ff_cold, so no figure is given there. The wake run
+stops with a timestep too small at ss_cold (5.6 us, a stage-1 well of pump_neg) and at
+ss_hot (0.6 ms, a node of the clock sampler, with Gear integration; the same deck
+with trapezoidal steps ran at ss_hot to t90 20.3 ms), and at ff_cold it ends after its
+operating point, so neither t90 nor its rating is measured there. The worst device in
+the stress and held-reset runs is D1 (and D2) of muxp, whose well lags the first dump
+of a limiter step, and pump_pos stage 1 when the pump restarts after a reset at
+ff_hot.
 
 ### CPU time
 
 Each run is one ngspice thread with KLU. The minutes below are each run's time from
 its deck to its last log line in the whole run above, with eight runs at once on 8
-cores (`run-times` over build/signoff/hvgm), so a run alone is faster.
+cores (`run-times` over build/signoff/hvgm and build/signoff/pair_core), so a run alone
+is faster.
 
 | Bench | Simulated | Runs | Minutes each | CPU minutes |
 |---|---|---|---|---|
 | latch | 12 ms at 2 kHz, static selects | 5 | 1.9 to 2.1 | 10.0 |
-| negpeak | 4.5 ms at 5 kHz | 34 | 0.8 to 1.2 | 37.5 |
-| actuate | 29 ms at 5 kHz | 5 | 10.7 to 11.5 | 54.8 |
-| wake | 40 ms at 5 kHz from zero, every node saved | 5 | 13.8 to 14.3 (ff_hot stops after 0.2) | 56.6 |
-| stress | 50 ms at 5 kHz, every node saved | 5 | 17.3 to 19.2 | 91.5 |
-| stress_reset | 86 ms at 5 kHz, 60 ms of it in reset | 5 | 18.2 to 20.3 | 97.7 |
-| planted fault | negpeak at every corner, both supply ends | 10 | 105 s of wall time for all ten | about 10 |
-| all | | | | about 358 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 to 0.6 | 16.1 |
+| actuate | 29 ms at 5 kHz | 5 | 11.5 to 12.1 | 58.9 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 18.1 (three runs stop early) | 35.9 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 19.3 to 21.4 | 101.5 |
+| stress_reset | 85 ms, 2 kHz while the pump is stopped, Gear | 5 | 15.8 to 16.7 | 81.0 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.5 to 0.9 | 6.6 |
+| planted faults | negpeak at every corner and both ends; pair_core LVS | | 57 s of wall time | about 5 |
+| all | | | | about 315 |
 
-The whole run took 57 minutes on 8 cores. That is over the aim of
-100 CPU-minutes and the limit of 200, which the CI of a 2-core machine needs to land
-within its 120 minutes. A clock edge costs about 103 accepted timepoints and 560
-Newton iterations at tt in a static hold of the whole macro, 22 % fewer than before
-the phi rise of clock_gen was timed by a resistor. Most of what remains is set by the
-pump drivers' fast plate edges and the muxp limiter cells.
+That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
+2-core machine needs to land within its 120 minutes, and the wake runs that stop early
+hide about 50 more. A clock edge costs about 100 accepted timepoints at tt in a
+running hold, in about twenty events spread over the clock sampler, the phases, the
+pump plates and the muxp limiter cells, and about 45 even with the pump stopped,
+spent in the bench's clock buffer and the sampler's input inverter, whose edges are
+under a nanosecond. Each source breakpoint costs about 20 more, as the step grows back
+from 2 ns. Measured and not kept: `.option xtrtol=2` cut the stress run at tt by 16 %
+but moved its MIM margin by 0.31 V and its Vgs margin by 0.10 V, and slower or
+resistor-fed plate edges raised the timepoints by 5 to 30 % and lowered tap_p3. Gear
+integration costs about 15 % over trapezoidal steps in the rated benches, which it
+keeps free of single-timepoint spikes. negpeak's steps of at most 0.5 us read both
+peaks within 0.5 % of 0.2 us steps (higher) in 0.4 of the time, and the held-reset
+run clocks at 2 kHz once the pump has stopped, with pulse trains that end after their
+last pulse, which cut its timepoints by 17 %.
 
 ## Crossed corners
 
