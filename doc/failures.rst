@@ -556,3 +556,15 @@ timepoints by 5 % and 30 %, because the driver node behind the resistor then
 switched with no load. A weaker phase driver raised them by 4 %. The cost of
 an edge comes from about twenty separate events, about 40 % of them in the
 muxp limiter cells, so no change to one block's edge rate moves it much.
+
+Start-up from zero stops at three corners after the pump repairs
+----------------------------------------------------------------
+
+With the well resistors of both pumps, the rail-side clock sampler and Gear
+integration, the wake run from zero reached t90 at tt (21.1 ms) and ff_hot (21.3 ms),
+where it had stopped before, but stopped with a timestep too small at ss_cold
+(5.6 us, well1b of pump_neg's stage 1) and ss_hot (0.6 ms, node g1 of the clock
+sampler), and ended after its operating point at ff_cold. The same deck with
+trapezoidal steps ran at ss_hot (t90 20.3 ms) and stopped at ss_cold at the same
+node and time, so the ss_cold stop comes from the pump wells and the ss_hot stop from
+the integration method. Still open on the startup and device_ratings_wake rows.
