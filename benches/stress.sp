@@ -1,5 +1,6 @@
 stress: idle pump, minimum-dwell ramp, a one-cycle reset, hold, release and reselect, enable low and high
 .include $ROOT/benches/sequenced.spice
+.include $ROOT/benches/rated.spice
 .include $ROOT/benches/supplies_charged.spice
 .param dwell_cycles=0 release_cycles=0
 
@@ -18,11 +19,6 @@ vtb0 target_b0_source 0 pwl(0 0 8m 0 8.00002m {vddl})
 vna negative_a_source 0 pwl(0 0 8m 0 8.00002m {vddl})
 vnb negative_b_source 0 pwl(0 0 8m 0 8.00002m {vddl})
 
-* Gear integration, because trapezoidal steps with the default charge tolerance gave
-* a one-point spike of -7.3 V on a weakly held node and a MIM margin 0.45 V too low
-* in the held-reset run at tt. Gear agreed with a charge tolerance of 1e-16 on every
-* margin within 17 mV, at 0.63 of its run time.
-.option method=gear
 .tran 1u 50m 0 20u
 .control
 save all

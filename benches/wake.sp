@@ -1,5 +1,6 @@
 wake: reset, then enable from zero at 5 kHz, both targets 3 and negative
 .include $ROOT/benches/sequenced.spice
+.include $ROOT/benches/rated.spice
 .include $ROOT/benches/supplies_from_zero.spice
 .param dwell_cycles=16 release_cycles=0
 .param t_enable=500u t_stop=40m
@@ -15,11 +16,6 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-* Gear integration, because trapezoidal steps with the default charge tolerance gave
-* a one-point spike of -7.3 V on a weakly held node and a MIM margin 0.45 V too low
-* in the held-reset run at tt. Gear agreed with a charge tolerance of 1e-16 on every
-* margin within 17 mV, at 0.63 of its run time.
-.option method=gear
 .tran 1u 40m 0 20u
 * the stop time is written out, because the stress measurement reads it from .tran
 .control
