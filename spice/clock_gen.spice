@@ -4,7 +4,7 @@
 xsample clock run gate gate_n run_s run_n vddl vss cg_sampler
 xshift_clock gate gate_n set set_n vdd vss cg_shifter
 * run shifter toggles only when run changes
-* Its run_hv output has no other load, and the fall of run_n pulled it 0.3 V below vss
+* Its run_hv output has no other load, and the fall of run_n pulled it 0.52 V below vss
 * through the pull-down's gate overlap, so it carries 10 fF. The clock shifter is left
 * without one because the load slows its edges and cost 2.5 nW in a hold.
 xshift_run run_s run_n run_hv run_n_hv vdd vss cg_shifter

@@ -6,7 +6,7 @@ xstage1 phase_a phase_b vdd tap_p2 fly1a fly1b vss well1a well1b pump_xpos
 * second-stage plates swing vdd to tap_p2, driven from the stage-1 flying nodes
 * driver NMOS stay in the substrate, because a p-well at vdd would forward-bias into the deep n-well while tap_p2 starts below vdd
 * The stage-2 input NMOS sit in a p-well held at the lower of vdd and tap_p2 (body2). At
-* tap_p2 it was forward-biased by up to 0.5 V whenever a flying node dipped below tap_p2
+* tap_p2 it was forward-biased by up to 0.8 V whenever a flying node dipped below tap_p2
 * at the first edges from zero.
 xdrive fly1b fly1a plate2a plate2b tap_p2 vdd vss body2 pump_drive
 xstage2 plate2a plate2b tap_p2 tap_p3 fly2a fly2b body2 well2a well2b pump_xpos
