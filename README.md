@@ -272,7 +272,9 @@ muxn_wells and muxp_wells, feeds the taps from ideal sources through 10 kOhm ont
 stacked 10 pF reservoirs, keeps the positive side released, and switches the negative
 side from ground to tap_n2 and back as negpeak does. Its figure is the peak pad current
 of the negative electrode, against the specification's 5 uA at every corner and both
-supply ends.
+supply ends. The figures below are from `signoff run signoff/pair_core.toml` on the
+extracted netlist, and the whole run of the Results section gave the same worst case
+(3.07 uA at ff_cold and 3.465 V).
 
 | Corner | peak at 3.135 V (uA) | peak at 3.465 V (uA) |
 |---|---|---|
