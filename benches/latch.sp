@@ -7,6 +7,10 @@ latch: both pairs held at tap_p3 and tap_n2, 2 kHz clock
 * default of 7 moved power by 4 % and ripple by 5 % in this bench at tt
 .option trtol=1
 
+* device bypass moved held_diff_v by 3 mV, ripple and power by under 1 %, at 0.67 of
+* the run time (tt)
+.option bypass=1
+
 .param t_stop=12m window=2m
 .csparam t_stop={t_stop} window={window}
 vclock clock_source 0 pulse(0 {vddl} 250u 20n 20n 250u 500u)

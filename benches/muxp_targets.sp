@@ -45,24 +45,24 @@ celectrode3 electrode3 0 10.5p
 .ic v(xclock.early_a)=0 v(xclock.early_b)={vdd} v(xclock.xnonoverlap.slow_a)={vdd} v(xclock.xnonoverlap.slow_b)=0
 .ic v(tap_p2)={1.95*vdd} v(tap_p3)={2.85*vdd} v(fly1a)={vdd} v(fly1b)={1.95*vdd}
 .ic v(xpos.plate2a)={vdd} v(xpos.plate2b)={1.95*vdd} v(fly2a)={1.95*vdd} v(fly2b)={2.85*vdd}
-.ic v(xmuxp1.node1)={vdd} v(xmuxp1.node2)={vdd-0.5} v(xmuxp1.node3)={vdd-1} v(electrode1)={vdd-1.5}
-.ic v(xmuxp2.node1)={vdd} v(xmuxp2.node2)={1.95*vdd} v(xmuxp2.node3)={1.95*vdd-0.5} v(electrode2)={1.95*vdd-1}
-.ic v(xmuxp3.node1)={vdd} v(xmuxp3.node2)={1.95*vdd} v(xmuxp3.node3)={2.85*vdd} v(electrode3)={2.85*vdd-0.6}
-.ic v(xmuxp1.sel1)={vdd} v(xmuxp1.sel1b)=0 v(xmuxp1.sel2_d1)=0 v(xmuxp1.sel2_d1b)={vdd} v(xmuxp1.sel3_d1)=0 v(xmuxp1.sel3_d1b)={vdd}
-.ic v(xmuxp1.sel2)={vdd} v(xmuxp1.sel2b)={1.95*vdd} v(xmuxp1.sel3_d2)={vdd} v(xmuxp1.sel3_d2b)={1.95*vdd} v(xmuxp1.sel3)={1.95*vdd} v(xmuxp1.sel3b)={2.85*vdd}
-.ic v(xmuxp2.sel1)={vdd} v(xmuxp2.sel1b)=0 v(xmuxp2.sel2_d1)={vdd} v(xmuxp2.sel2_d1b)=0 v(xmuxp2.sel3_d1)=0 v(xmuxp2.sel3_d1b)={vdd}
-.ic v(xmuxp2.sel2)={1.95*vdd} v(xmuxp2.sel2b)={vdd} v(xmuxp2.sel3_d2)={vdd} v(xmuxp2.sel3_d2b)={1.95*vdd} v(xmuxp2.sel3)={1.95*vdd} v(xmuxp2.sel3b)={2.85*vdd}
-.ic v(xmuxp3.sel1)={vdd} v(xmuxp3.sel1b)=0 v(xmuxp3.sel2_d1)={vdd} v(xmuxp3.sel2_d1b)=0 v(xmuxp3.sel3_d1)={vdd} v(xmuxp3.sel3_d1b)=0
-.ic v(xmuxp3.sel2)={1.95*vdd} v(xmuxp3.sel2b)={vdd} v(xmuxp3.sel3_d2)={1.95*vdd} v(xmuxp3.sel3_d2b)={vdd} v(xmuxp3.sel3)={2.85*vdd} v(xmuxp3.sel3b)={1.95*vdd}
-.ic v(xmuxp1.rel)=0 v(xmuxp1.relb)={vdd} v(xmuxp2.rel)=0 v(xmuxp2.relb)={vdd} v(xmuxp3.rel)=0 v(xmuxp3.relb)={vdd}
+.ic v(xmuxp1.xcore.node1)={vdd} v(xmuxp1.xcore.node2)={vdd-0.5} v(xmuxp1.node3)={vdd-1} v(electrode1)={vdd-1.5}
+.ic v(xmuxp2.xcore.node1)={vdd} v(xmuxp2.xcore.node2)={1.95*vdd} v(xmuxp2.node3)={1.95*vdd-0.5} v(electrode2)={1.95*vdd-1}
+.ic v(xmuxp3.xcore.node1)={vdd} v(xmuxp3.xcore.node2)={1.95*vdd} v(xmuxp3.node3)={2.85*vdd} v(electrode3)={2.85*vdd-0.6}
+.ic v(xmuxp1.xcore.sel1)={vdd} v(xmuxp1.xcore.sel1b)=0 v(xmuxp1.xcore.sel2_d1)=0 v(xmuxp1.xcore.sel2_d1b)={vdd} v(xmuxp1.xcore.sel3_d1)=0 v(xmuxp1.xcore.sel3_d1b)={vdd}
+.ic v(xmuxp1.xcore.sel2)={vdd} v(xmuxp1.xcore.sel2b)={1.95*vdd} v(xmuxp1.xcore.sel3_d2)={vdd} v(xmuxp1.xcore.sel3_d2b)={1.95*vdd} v(xmuxp1.xcore.sel3)={1.95*vdd} v(xmuxp1.xcore.sel3b)={2.85*vdd}
+.ic v(xmuxp2.xcore.sel1)={vdd} v(xmuxp2.xcore.sel1b)=0 v(xmuxp2.xcore.sel2_d1)={vdd} v(xmuxp2.xcore.sel2_d1b)=0 v(xmuxp2.xcore.sel3_d1)=0 v(xmuxp2.xcore.sel3_d1b)={vdd}
+.ic v(xmuxp2.xcore.sel2)={1.95*vdd} v(xmuxp2.xcore.sel2b)={vdd} v(xmuxp2.xcore.sel3_d2)={vdd} v(xmuxp2.xcore.sel3_d2b)={1.95*vdd} v(xmuxp2.xcore.sel3)={1.95*vdd} v(xmuxp2.xcore.sel3b)={2.85*vdd}
+.ic v(xmuxp3.xcore.sel1)={vdd} v(xmuxp3.xcore.sel1b)=0 v(xmuxp3.xcore.sel2_d1)={vdd} v(xmuxp3.xcore.sel2_d1b)=0 v(xmuxp3.xcore.sel3_d1)={vdd} v(xmuxp3.xcore.sel3_d1b)=0
+.ic v(xmuxp3.xcore.sel2)={1.95*vdd} v(xmuxp3.xcore.sel2b)={vdd} v(xmuxp3.xcore.sel3_d2)={1.95*vdd} v(xmuxp3.xcore.sel3_d2b)={vdd} v(xmuxp3.xcore.sel3)={2.85*vdd} v(xmuxp3.xcore.sel3b)={1.95*vdd}
+.ic v(xmuxp1.xcore.rel)=0 v(xmuxp1.xcore.relb)={vdd} v(xmuxp2.xcore.rel)=0 v(xmuxp2.xcore.relb)={vdd} v(xmuxp3.xcore.rel)=0 v(xmuxp3.xcore.relb)={vdd}
 
 .option method=gear
 
 .control
 save v(tap_p2) v(tap_p3) v(electrode1) v(electrode2) v(electrode3)
-save v(xmuxp1.node1) v(xmuxp1.node2) v(xmuxp1.node3) v(xmuxp1.well1) v(xmuxp1.well2)
-save v(xmuxp2.node1) v(xmuxp2.node2) v(xmuxp2.node3) v(xmuxp2.well1) v(xmuxp2.well2)
-save v(xmuxp3.node1) v(xmuxp3.node2) v(xmuxp3.node3) v(xmuxp3.well1) v(xmuxp3.well2)
+save v(xmuxp1.xcore.node1) v(xmuxp1.xcore.node2) v(xmuxp1.node3) v(xmuxp1.well1) v(xmuxp1.well2)
+save v(xmuxp2.xcore.node1) v(xmuxp2.xcore.node2) v(xmuxp2.node3) v(xmuxp2.well1) v(xmuxp2.well2)
+save v(xmuxp3.xcore.node1) v(xmuxp3.xcore.node2) v(xmuxp3.node3) v(xmuxp3.well1) v(xmuxp3.well2)
 tran 1u $&t_stop 0 5u
 
 * levels over the last cycle, and their drift over the last ten
@@ -82,8 +82,8 @@ let drift3_mv_per_ms = (target3_v - early3) / 1.8 * 1e3
 
 * well forward bias against the higher terminal over the second half, each chain element
 let t_half = t_stop / 2
-let high1 = (v(xmuxp1.node1) + v(xmuxp1.node2) + abs(v(xmuxp1.node1) - v(xmuxp1.node2))) / 2
-let high2 = (v(xmuxp1.node2) + v(xmuxp1.node3) + abs(v(xmuxp1.node2) - v(xmuxp1.node3))) / 2
+let high1 = (v(xmuxp1.xcore.node1) + v(xmuxp1.xcore.node2) + abs(v(xmuxp1.xcore.node1) - v(xmuxp1.xcore.node2))) / 2
+let high2 = (v(xmuxp1.xcore.node2) + v(xmuxp1.node3) + abs(v(xmuxp1.xcore.node2) - v(xmuxp1.node3))) / 2
 let high3 = (v(xmuxp1.node3) + v(electrode1) + abs(v(xmuxp1.node3) - v(electrode1))) / 2
 let forward1 = high1 - v(xmuxp1.well1)
 let forward2 = high2 - v(xmuxp1.well2)
@@ -94,8 +94,8 @@ meas tran target1_well3_forward_v max forward3 from=$&t_half to=$&t_stop
 echo "target1_well1_forward_v = $&target1_well1_forward_v"
 echo "target1_well2_forward_v = $&target1_well2_forward_v"
 echo "target1_well3_forward_v = $&target1_well3_forward_v"
-let high1 = (v(xmuxp2.node1) + v(xmuxp2.node2) + abs(v(xmuxp2.node1) - v(xmuxp2.node2))) / 2
-let high2 = (v(xmuxp2.node2) + v(xmuxp2.node3) + abs(v(xmuxp2.node2) - v(xmuxp2.node3))) / 2
+let high1 = (v(xmuxp2.xcore.node1) + v(xmuxp2.xcore.node2) + abs(v(xmuxp2.xcore.node1) - v(xmuxp2.xcore.node2))) / 2
+let high2 = (v(xmuxp2.xcore.node2) + v(xmuxp2.node3) + abs(v(xmuxp2.xcore.node2) - v(xmuxp2.node3))) / 2
 let high3 = (v(xmuxp2.node3) + v(electrode2) + abs(v(xmuxp2.node3) - v(electrode2))) / 2
 let forward1 = high1 - v(xmuxp2.well1)
 let forward2 = high2 - v(xmuxp2.well2)
@@ -106,8 +106,8 @@ meas tran target2_well3_forward_v max forward3 from=$&t_half to=$&t_stop
 echo "target2_well1_forward_v = $&target2_well1_forward_v"
 echo "target2_well2_forward_v = $&target2_well2_forward_v"
 echo "target2_well3_forward_v = $&target2_well3_forward_v"
-let high1 = (v(xmuxp3.node1) + v(xmuxp3.node2) + abs(v(xmuxp3.node1) - v(xmuxp3.node2))) / 2
-let high2 = (v(xmuxp3.node2) + v(xmuxp3.node3) + abs(v(xmuxp3.node2) - v(xmuxp3.node3))) / 2
+let high1 = (v(xmuxp3.xcore.node1) + v(xmuxp3.xcore.node2) + abs(v(xmuxp3.xcore.node1) - v(xmuxp3.xcore.node2))) / 2
+let high2 = (v(xmuxp3.xcore.node2) + v(xmuxp3.node3) + abs(v(xmuxp3.xcore.node2) - v(xmuxp3.node3))) / 2
 let high3 = (v(xmuxp3.node3) + v(electrode3) + abs(v(xmuxp3.node3) - v(electrode3))) / 2
 let forward1 = high1 - v(xmuxp3.well1)
 let forward2 = high2 - v(xmuxp3.well2)
