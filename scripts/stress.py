@@ -476,10 +476,11 @@ def time_axis(variables, table, stop):
     return times
 
 
-def margins(devices, variables, table, after=None):
+def margins(devices, variables, table, after=None, since=0):
     """Every (margin, device, label, row) in order of margin, least first, and the
-    first row at or after the row `after` at which a device exceeds a rating that it
-    held until then (None if none does)."""
+    first (row, device path, label) at or after the row `after` at which a device
+    exceeds a rating that it held from the row `since` until then (None if none
+    does)."""
     columns = node_columns(variables)
     points, count = table.shape
     ground = count
@@ -531,13 +532,18 @@ def margins(devices, variables, table, after=None):
             for label, function, limit in CHECKS[kind]:
                 stress = function(*terminals)
                 if after is not None:
+                    low = min(max(since - start, 0), span)
                     split = min(max(after - start, 0), span)
                     held = held_until[kind, label]
-                    held &= ~numpy.any(stress[:split] > limit, axis=0)
-                    over = numpy.any(stress[split:, held] > limit, axis=1)
+                    held &= ~numpy.any(stress[low:split] > limit, axis=0)
+                    exceeded = stress[split:, held] > limit
+                    over = numpy.any(exceeded, axis=1)
                     if numpy.any(over):
-                        row = start + split + int(numpy.argmax(over))
-                        first = row if first is None else min(first, row)
+                        offset = int(numpy.argmax(over))
+                        row = start + split + offset
+                        member = numpy.flatnonzero(held)[int(numpy.argmax(exceeded[offset]))]
+                        if first is None or row < first[0]:
+                            first = (row, members[member][0], label)
                 rows_at = numpy.argmax(stress, axis=0)
                 peak = stress[rows_at, numpy.arange(len(members))]
                 best, where = worst[kind, label]
@@ -578,6 +584,9 @@ def main(argv=None):
     parser.add_argument("--after", type=time_argument,
                         help="also give the time from this instant (s) until a device exceeds a rating "
                              "that it held until then")
+    parser.add_argument("--held-from", type=time_argument, default=0.0,
+                        help="with --after, a rating counts as held if it was held from this instant (s), "
+                             "so that a settling start is left out")
     arguments = parser.parse_args(argv)
     try:
         netlist = parse_netlist(arguments.netlist)
@@ -588,12 +597,17 @@ def main(argv=None):
             raw = os.path.join(os.path.dirname(arguments.netlist[0]), raw_name(netlist))
         variables, table = read_raw(raw)
         times = time_axis(variables, table, stop)
-        after = None
+        after, since = None, 0
         if arguments.after is not None:
             if not 0 <= arguments.after < times[-1]:
                 raise StressError(f"--after {arguments.after} s lies outside the run")
+            if not 0 <= arguments.held_from <= arguments.after:
+                raise StressError(f"--held-from {arguments.held_from} s must lie between 0 and --after")
             after = int(numpy.searchsorted(times, arguments.after))
-        results, first = margins(devices, variables, table, after)
+            since = int(numpy.searchsorted(times, arguments.held_from))
+        elif arguments.held_from:
+            raise StressError("--held-from needs --after")
+        results, first = margins(devices, variables, table, after, since)
         listing = [describe(row, table, times) for row in results[: arguments.worst]]
     except StressError as error:
         print(f"stress: {error}", file=sys.stderr)
@@ -608,7 +622,9 @@ def main(argv=None):
         if first is None:
             print(f"no_new_violation_for_ms = {(times[-1] - arguments.after) * 1e3:.4f}")
         else:
-            print(f"first_new_violation_after_ms = {(times[first] - arguments.after) * 1e3:.4f}")
+            row, path, label = first
+            print(f"stress: first new violation at {times[row] * 1e3:.4f} ms, {label}, {path}")
+            print(f"first_new_violation_after_ms = {(times[row] - arguments.after) * 1e3:.4f}")
     print(f"margin_v = {results[0][0]:.4f}")
     return 0
 

@@ -451,3 +451,48 @@ def test_device_over_before_the_instant_is_left_out(tmp_path, capsys):
     assert code == 0, err
     assert figures["no_new_violation_for_ms"] == pytest.approx(1.0, abs=1e-9)
     assert figures["margin_v"] == pytest.approx(-0.1, abs=1e-6)
+
+
+# a rating counted as held only from a later instant, past a settling start
+
+def settling_waves(early, late):
+    """Device `early` is over vgs at 1 ms and again from 3 ms, device `late` from 4 ms."""
+    waves = device_waves({})
+    waves["time"] = [0.0, 1e-3, 2e-3, 3e-3, 4e-3]
+    for name in list(waves):
+        if name != "time":
+            waves[name] = waves[name] + [waves[name][-1]] * 2
+    waves[f"v(xhvgm.nfet{early}_g)"] = [0.0, 5.6, 0.0, 5.6, 5.6]
+    waves[f"v(xhvgm.nfet{late}_g)"] = [0.0, 0.0, 0.0, 0.0, 5.6]
+    return waves
+
+
+NAMES = {1: "xhvgm.xnfet_one", 2: "xhvgm.xnfet_two"}
+
+
+@pytest.mark.parametrize("early, late", [(1, 2), (2, 1)])
+def test_rating_held_from_an_instant(tmp_path, capsys, early, late):
+    write_raw(tmp_path / "k.raw", settling_waves(early, late))
+
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "k.raw", "--after", "1.5m")
+    assert code == 0, err
+    assert figures["first_new_violation_after_ms"] == pytest.approx(2.5, abs=1e-9)
+    assert f"first new violation at 4.0000 ms, vgs, {NAMES[late]}" in out
+
+    code, out, err, figures = call(capsys, "stress_devices.sp", tmp_path / "k.raw",
+                                   "--after", "1.5m", "--held-from", "1.5m")
+    assert code == 0, err
+    assert figures["first_new_violation_after_ms"] == pytest.approx(1.5, abs=1e-9)
+    assert f"first new violation at 3.0000 ms, vgs, {NAMES[early]}" in out
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--after", "1m", "--held-from", "2m"],
+    ["--held-from", "1m"],
+    ["--after", "1m", "--held-from", "soon"],
+])
+def test_bad_held_instant_fails(tmp_path, arguments):
+    write_raw(tmp_path / "l.raw", settling_waves(1, 2))
+    result, figures = run("stress_devices.sp", tmp_path / "l.raw", *arguments)
+    assert result.returncode == 2
+    assert "margin_v" not in figures
