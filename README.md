@@ -109,30 +109,31 @@ shortest bench of each block was also run once, outside CI, at the crossings tha
 specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
 supply end against each temperature end, slow transistors at high supply and cold,
 fast at low supply and hot, and the passives against the transistors (ss with low R
-and C, ff with high). The figures below are from that run, on the schematic, before
-the last repairs to muxp's limiter cells and input shifters, the wells of both pumps
-and the clock sampler, and before the cores were drawn. It was not rerun since.
+and C, ff with high). The figures below are from that run, on the schematic, with the
+limiter keepers, input shifter capacitors, pump wells and clock sampler of the Results
+section, before device bypass was set in the latch bench.
 
-| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) |
-|---|---|---|---|---|---|---|---|---|
-| sf, 3.135 V, 0 C | 13.51 | 20.7 | 38.5 | 0.87 | 8.94 | -5.91 | 17.75 | 9.41 |
-| sf, 3.465 V, 70 C | 14.90 | 14.2 | 121.6 | 1.02 | 9.90 | -6.43 | 17.75 | 10.39 |
-| fs, 3.135 V, 0 C | 13.56 | 21.4 | 38.1 | 0.96 | 8.94 | -5.91 | 18.75 | 9.40 |
-| fs, 3.465 V, 70 C | 15.20 | 26.8 | 59.9 | 1.13 | 9.90 | -6.54 | 19.75 | 10.37 |
-| ss, 3.465 V, 0 C | 15.11 | 18.7 | 51.0 | 0.97 | 9.95 | -6.59 | 16.75 | 10.40 |
-| ff, 3.135 V, 70 C | 13.51 | 24.7 | 61.9 | 1.05 | 8.88 | -5.81 | 20.75 | 9.39 |
-| ss, low R and C, 3.135 V, 0 C | 13.41 | 17.7 | 33.9 | 1.04 | 8.89 | -5.87 | 20.75 | 9.41 |
-| ff, high R and C, 3.465 V, 70 C | 15.26 | 24.4 | 91.5 | 0.96 | 9.94 | -6.53 | 17.75 | 10.38 |
+| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) | D1 / D2 well forward in the limiter bench (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf, 3.135 V, 0 C | 13.53 | 19.6 | 39.9 | 0.80 | 8.94 | -5.91 | 17.75 | 9.40 | 0.66 / 0.71 |
+| sf, 3.465 V, 70 C | 14.99 | 11.0 | 126.3 | 0.95 | 9.89 | -6.41 | 19.75 | 10.39 | 0.58 / 0.59 |
+| fs, 3.135 V, 0 C | 13.54 | 21.6 | 40.0 | 0.90 | 8.95 | -5.91 | 19.75 | 9.40 | 0.55 / 0.57 |
+| fs, 3.465 V, 70 C | 15.27 | 24.0 | 62.8 | 1.06 | 9.90 | -6.54 | 22.75 | 10.37 | 0.39 / 0.53 |
+| ss, 3.465 V, 0 C | 15.11 | 19.2 | 53.6 | 0.91 | 9.96 | -6.59 | 17.75 | 10.39 | 0.64 / 0.69 |
+| ff, 3.135 V, 70 C | 13.56 | 21.9 | 64.6 | 0.97 | 8.88 | -5.80 | 20.75 | 9.39 | 0.46 / 0.51 |
+| ss, low R and C, 3.135 V, 0 C | 13.39 | 17.9 | 35.2 | 0.96 | 8.89 | -5.87 | 20.75 | 9.40 | 0.62 / 0.67 |
+| ff, high R and C, 3.465 V, 70 C | 15.35 | 21.1 | 96.5 | 0.90 | 9.94 | -6.53 | 18.75 | 10.38 | 0.41 / 0.53 |
 
 No block stopped working at a crossed corner, and the held differential, ripple and
 peak negative-side current meet their limits at every one. The latch power is a row
-at typical only and is listed for reference. The release takes at most 20.75 cycles,
-inside the sequencer's minimum of 32. The limiter bench drives ideal taps at
-3 VDD, so its largest Vds (10.40 V) is above what the pump delivers. The limiter
-bench also shows the device-rating misses of the locked corners at every crossed
-corner: the wells of D1 and D2 lag each limiter step by 0.60 to 0.97 V, and at the
-cold corners the electrode stands up to 1.78 V above node3, and so above D3's
-n-well, after its select opens. Those stay open on the device-rating rows.
+at typical only and is listed for reference. The release takes at most 22.75 cycles,
+inside the sequencer's minimum of 32. The limiter bench drives ideal taps at 3 VDD, so
+its largest Vds (10.39 V) is above what the pump delivers. What failed there is what
+fails at the locked corners: the wells of D1 and D2 lag each limiter step by 0.39 to
+0.71 V, beyond the 0.3 V forward limit, which stays open on the device-rating rows.
+The electrode no longer stands above node3 after its select opens at the cold
+crossings (it did by up to 1.78 V before the limiter keepers were repaired); D3's
+well is at most 0.27 V forward (ff with high R and C).
 
 ## Operating conditions
 
@@ -144,20 +145,20 @@ n-well, after its select opens. Those stay open on the device-rating rows.
 | clock, holding | | 2 kHz | |
 | clock, wake and actuate | | 5 kHz | |
 | load on each electrode | | 10 pF | |
-| clock stopped with a pair held | | | 60 ms |
+| clock stopped with a pair held | | | 4 ms |
 
 The clock must run whenever a pair is held, because the taps decay under the held
 electrodes once the pump stops, and the blocking elements and limiter switches then
-carry the difference. The clock-stop run (`make clockstop`, schematic) holds both
-pairs at 2 kHz, stops the clock and rates every device until 390 ms later. The first
-device to leave a rating that it held while the clock ran does so 64.8 ms after the
-stop at ss_hot and 183 ms after it at ff_hot (a limiter cell of tap_p2 whose keep
-devices forward-bias as the taps sink), so the clock may stop for at most 60 ms.
-Devices already outside their ratings while the clock runs (see the device-rating
-rows) are not counted in that figure. The clock-stop run was made before the last
-repairs to the limiter keepers, the pump wells and the clock sampler, and was not
-rerun since. Enable low and reset release both pairs before they lower run. A
-stopped clock with both pairs released was not simulated.
+carry the difference. The clock-stop run (`make clockstop`, schematic, on the circuits
+of the crossed-corner run) holds both pairs at 2 kHz for 10 ms, stops the clock and
+rates every device until 400 ms. A device counts once it leaves a rating that it held
+from 5 ms, after the bench's start has settled, until the stop. The first to do so is
+D3 of each pair, whose n-well is tied to node3: node3 follows tap_p3 down while the
+electrode holds, and the electrode's drain junction passes 0.3 V of forward bias
+4.55 ms after the stop at ff_hot and 14.95 ms after it at ss_hot. The clock may
+therefore stop for at most 4 ms with a pair held. Enable low and reset release both
+pairs before they lower run. A stopped clock with both pairs released was not
+simulated.
 
 ## Blocks
 
