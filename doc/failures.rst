@@ -568,3 +568,13 @@ sampler), and ended after its operating point at ff_cold. The same deck with
 trapezoidal steps ran at ss_hot (t90 20.3 ms) and stopped at ss_cold at the same
 node and time, so the ss_cold stop comes from the pump wells and the ss_hot stop from
 the integration method. Still open on the startup and device_ratings_wake rows.
+
+Clock-stop limit that left out the blocking element
+---------------------------------------------------
+
+The clock-stop measurement counted a device only if it had held its rating from the
+start of the run until the stop. D3 had passed its forward limit in the first
+milliseconds, while the preloaded taps and electrodes settled, so it was never
+counted, and the limit read 60 ms. With the held window starting at 5 ms, D3's drain
+junction passes 0.3 V of forward bias 4.55 ms after the stop at ff_hot, so the clock
+may stop for at most 4 ms with a pair held.
