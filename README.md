@@ -67,6 +67,24 @@ the stress and held-reset runs is D1 (and D2) of muxp, whose well lags the first
 of a limiter step, and pump_pos stage 1 when the pump restarts after a reset at
 ff_hot.
 
+### Positive levels
+
+Each target reaches the electrode through the blocking elements below its tap, so it
+loses about one threshold for each of them (D1, D2 and D3 for tap_p1, D2 and D3 for
+tap_p2, D3 for tap_p3). The positive electrode's level at each target comes from the
+block bench muxp_targets (`signoff sim sweeps/blocks.toml muxp_targets --corner C`,
+schematic): three muxp on the real positive pump at 5 kHz, each held at one target
+with 10.5 pF, 12 ms from a start near the settled levels, averaged over the last clock
+cycle. The level at target 1 still rose by 5 to 17 mV/ms at the end, so it is a lower
+bound. The held differential adds the negative electrode at tap_n2 (see latch).
+
+| Target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1, tap_p1 (V) | 1.92 | 1.70 | 1.81 | 2.09 | 2.39 |
+| 2, tap_p2 (V) | 5.45 | 5.11 | 5.19 | 5.75 | 5.79 |
+| 3, tap_p3 (V) | 8.79 | 8.47 | 8.40 | 9.25 | 9.22 |
+| tap_p3 in the same run (V) | 9.19 | 9.12 | 8.84 | 9.42 | 8.99 |
+
 ### CPU time
 
 Each run is one ngspice thread with KLU. The minutes below are each run's time from
