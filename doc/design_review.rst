@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by hand calculation from the
 kit's model cards, and again later from the plan and the specification alone.
 Each row is a failing case that the review showed, with its fix and the bench,
 row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
-from the second, and rows 14 to 26 from the review of the first cut, which read
+from the second, and rows 14 to 27 from the review of the first cut, which read
 its netlists, benches, stress script and sequencer and ran them at tt.
 
 .. list-table::
@@ -234,3 +234,11 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        stress, stress_reset and wake (every stress margin within 2.5 mV and the
        latch figures within 1 % at tt).
      - the run table in the README
+   * - 27
+     - The lower targets lose one threshold for each blocking element in their
+       path, so target 1 settles near 1.6 V and target 2 near 5.3 V at tt.
+     - low
+     - Each level is given at every corner in the README. Recovering the drops
+       needs a switch across each blocking element with a gate drive referenced to
+       its own terminals, which is left for the stretch row.
+     - muxp_targets (block bench, every locked corner)
