@@ -124,11 +124,33 @@ C {devices/lab_pin.sym} 720 270 0 1 {name=l45 lab=phase_b}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l46 lab=early_a}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l48 lab=vss}
+T {1 / 0.5, holds set low while stopped} 980 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -100 0 0 {name=M13 W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l49 lab=set}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l50 lab=run_n}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l52 lab=vss}
+T {2 / 0.5, holds set_n high while stopped} 980 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 100 0 0 {name=M14 W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l54 lab=run}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l55 lab=set_n}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l56 lab=vdd}
 C {devices/ipin.sym} -500 -200 0 0 {name=p1 lab=set}
 C {devices/ipin.sym} -500 -170 0 0 {name=p2 lab=set_n}
 C {devices/opin.sym} -500 -140 0 0 {name=p3 lab=early_a}
 C {devices/opin.sym} -500 -110 0 0 {name=p4 lab=early_b}
 C {devices/opin.sym} -500 -80 0 0 {name=p5 lab=phase_a}
 C {devices/opin.sym} -500 -50 0 0 {name=p6 lab=phase_b}
+C {devices/ipin.sym} -500 -260 0 0 {name=p9 lab=run}
+C {devices/ipin.sym} -500 -230 0 0 {name=p10 lab=run_n}
 C {devices/iopin.sym} -500 -20 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -500 10 0 0 {name=p8 lab=vss}

@@ -29,6 +29,12 @@ T {phase_a} 55 -16 0 1 0.15 0.15 {}
 L 4 80 10 60 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=phase_b dir=out}
 T {phase_b} 55 4 0 1 0.15 0.15 {}
+L 4 -80 -10 -60 -10 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=run dir=in}
+T {run} -55 -16 0 0 0.15 0.15 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=run_n dir=in}
+T {run_n} -55 4 0 0 0.15 0.15 {}
 L 4 80 30 60 30 {}
 B 5 77.5 27.5 82.5 32.5 {name=vdd dir=inout}
 T {vdd} 55 24 0 1 0.15 0.15 {}
