@@ -324,7 +324,7 @@ T {18 fF, holds the stack node against gate kick} 680 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1500 0 0 {name=C8 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l127 lab=s4}
 C {devices/lab_pin.sym} 700 1530 0 1 {name=l128 lab=vss}
-T {18 fF, gives the nand stack node a capacitance of its own} 980 1430 0 0 0.2 0.2 {}
+T {18 fF, holds the nand stack node against gate kick} 980 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1470 0 1 {name=l129 lab=g1}
 C {devices/lab_pin.sym} 1000 1530 0 1 {name=l130 lab=vss}
