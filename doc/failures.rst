@@ -566,8 +566,8 @@ where it had stopped before, but stopped with a timestep too small at ss_cold
 (5.6 us, well1b of pump_neg's stage 1) and ss_hot (0.6 ms, node g1 of the clock
 sampler), and ended after its operating point at ff_cold. The same deck with
 trapezoidal steps ran at ss_hot (t90 20.3 ms) and stopped at ss_cold at the same
-node and time, so the ss_cold stop comes from the pump wells and the ss_hot stop from
-the integration method. Still open on the startup and device_ratings_wake rows.
+node and time. Both stops came from the power-up state of the clock generator (see
+the next entry), not from the pump wells or the integration method.
 
 Clock-stop limit that left out the blocking element
 ---------------------------------------------------
@@ -578,3 +578,45 @@ milliseconds, while the preloaded taps and electrodes settled, so it was never
 counted, and the limit read 60 ms. With the held window starting at 5 ms, D3's drain
 junction passes 0.3 V of forward bias 4.55 ms after the stop at ff_hot, so the clock
 may stop for at most 4 ms with a pair held.
+
+Clock phases undefined while the supplies ramp
+----------------------------------------------
+
+While vdd and vddl ramp from zero, the clock sampler's outputs and the clock shifter
+sit half-switched, with set and set_n within 0.1 V of each other near mid-rail.
+cg_phase passed their drift on to phase_a and phase_b as partial edges of up to 1.6 V
+while the pump wells still floated between their junctions. The wake run stopped with
+a timestep too small at ss_cold (5.6 us, well1b of pump_neg) and at ss_hot (0.6 ms,
+g1 of the sampler), and at ff_cold ngspice had not finished at the bench's 25-minute
+time-out, so its log ended after the operating point. cg_phase now holds set low
+(1 / 0.5 NMOS gated by run_n_hv) and set_n high (2 / 0.5 PMOS gated by run_hv) while
+run is low, the state the clock gate gives once the logic is defined, so nothing moves
+when run changes. Holding early_a and early_b instead was not kept, because at ss_cold
+the set inverter overcame the hold once set rose at a vdd of 1.5 V and both phases
+went high. The wake run now reaches t90 at every corner (20.3 to 21.9 ms). g1, the
+stack node of the sampler's gate nand, also carries 18 fF like the other stack nodes,
+which keeps it within 16 mV of vss (it dipped to -0.075 V). The ss_hot run reached
+t90 with the phase hold alone.
+
+Soft start of the pump plates
+-----------------------------
+
+In the pump start-up bench at tt, 300 kOhm in series with phase_a and phase_b (edges
+of about 3 us) cut the first-edge forward bias of pump_pos stage 1 from 0.66 V to
+0.29 V. Stage 2 stayed at 0.57 V, because pump_drive still switches its plates in
+nanoseconds from the slowed flying nodes. A clocked strength ramp in cg_phase (a
+20 / 0.5 header and a 10 / 0.5 footer on the drivers' rails beside weak always-on
+devices, their gates ramped by 50 fF switched capacitors into 1 pF) left stage 1 at
+0.57 V at 1.3 ms, where the strong header took over while tap_p2 was still 0.6 V
+short. Neither was kept. A soft start must slow the stage-2 plates as well, and
+pump_pos has no input that tells it when run rises.
+
+pump_neg well resistors after the phase hold
+--------------------------------------------
+
+With the phases held during the supply ramp, the wake run at ff_hot reaches t90
+(21.28 ms) without the 200 kOhm resistors from the pump_neg wells to their taps.
+Without them the stress run at tt brings the first negative switch from 0.68 V to
+0.36 V forward, with a worst of 0.52 V at 19.6 ms, but the stage-2 well stands 0.33 V
+above tap_n2 at the first edges. This was not adopted, because the other corners and
+the start-up row were not rerun.
