@@ -231,8 +231,8 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        bench that starts below its settled levels with static selects, shorter
        benches, a cheaper clock edge, steps of at most 0.5 us in negpeak, a 2 kHz
        clock while the held reset has stopped the pump, and device bypass in latch,
-       stress, stress_reset and wake (every stress margin within 2.5 mV and the
-       latch figures within 1 % at tt).
+       stress and stress_reset (every stress margin within 2.5 mV and the latch
+       figures within 1 % at tt).
      - the run table in the README
    * - 27
      - The lower targets lose one threshold for each blocking element in their

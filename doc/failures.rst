@@ -620,3 +620,14 @@ Without them the stress run at tt brings the first negative switch from 0.68 V t
 0.36 V forward, with a worst of 0.52 V at 19.6 ms, but the stage-2 well stands 0.33 V
 above tap_n2 at the first edges. This was not adopted, because the other corners and
 the start-up row were not rerun.
+
+Device bypass at power-up
+-------------------------
+
+Device bypass moved no stress margin by more than 2.5 mV at tt and took a fifth to a
+third off the run time of stress, stress_reset, wake and latch. In the wake run from
+zero at ss_cold it stopped the run with a timestep too small at the first pump edge
+(0.3 ms, gate_n of clock_gen), where the same deck without bypass reaches t90. It is
+set in latch, stress and stress_reset only. It also shifted the disturbance in the
+actuate run by 7.6 mV and the negative-side peak by 2 %, so actuate and negpeak run
+without it.
