@@ -187,12 +187,19 @@ def read_lines(path, deck, seen):
             continue
         lines.append(line)
 
+    # an extracted netlist cut short ends inside its subcircuit, which would otherwise
+    # swallow the next file's lines
     expanded = []
+    unended = None
     for line in lines:
         words = line.split(None, 2)
         keyword = words[0].lower()
         if keyword == ".end" and deck:
             break
+        if keyword == ".subckt":
+            unended = words[1].lower() if len(words) > 1 else "with no name"
+        elif keyword == ".ends":
+            unended = None
         if keyword in (".include", ".inc", ".lib"):
             if len(words) < 2:
                 raise StressError(f"{path}: {keyword} without a file")
@@ -205,6 +212,8 @@ def read_lines(path, deck, seen):
             expanded.extend(read_lines(target, False, seen))
             continue
         expanded.append(line)
+    if unended is not None:
+        raise StressError(f"{path}: subcircuit {unended} has no .ends")
     return expanded
 
 

@@ -278,6 +278,58 @@ def test_bench_parts_are_not_rated(tmp_path, capsys):
     assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
 
 
+# an extracted core, flat, with its wells at the level above
+
+def extracted_waves(well_b=3.3):
+    levels = {"select_a": 3.3, "select_b": 3.3, "vdd": 3.3, "xhvgm.tap": 6.6,
+              "electrode_a": 6.6, "electrode_b": 6.6, "xhvgm.well_a": 3.3, "xhvgm.well_b": 3.3,
+              "xhvgm.xpair_a.xpositive_node2": 0.0, "xhvgm.xpair_b.xpositive_node2": 0.0}
+    waves = {"time": [0.0, 1e-3, 2e-3]}
+    for name, value in levels.items():
+        waves[f"v({name})"] = [value] * 3
+    waves["v(xhvgm.well_b)"][1] = well_b
+    return waves
+
+
+def test_extracted_core(tmp_path, capsys):
+    # pair b's well drops 0.5 V below the source of its pfet at 1 ms
+    write_raw(tmp_path / "e.raw", extracted_waves(well_b=2.8))
+    code, out, err, figures = call(capsys, "stress_extracted.sp", tmp_path / "e.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["margin_mim_v"] == pytest.approx(5.0, abs=1e-6)
+    assert figures["margin_well_reverse_v"] == pytest.approx(7.2, abs=1e-6)
+    # x0, x1 and the MIM x2 of each pair and both well junctions; resistors carry no rating
+    assert figures["rated_devices"] == 8
+    assert out.splitlines()[0] == (
+        "stress: -0.200 V body-source forward at 1.0000 ms xhvgm.xpair_b.x0 (pfet_g5v0d10v5): "
+        "d xhvgm.xpair_b.xpositive_node2 0.000 V g select_b 3.300 V s vdd 3.300 V b xhvgm.well_b 2.800 V")
+
+
+@pytest.mark.parametrize("good, bad, message", [
+    ("Cw1 tap vss 2.24412e-15", "Cw1 tap vss 2.24412x-15", "xhvgm.xpair_a.cw1: primitive 'c' element"),
+    ("Cw0 select xpositive_node2 1.2062e-16", "Cw0 select xpositive_node2 well 1.2062e-16",
+     "xhvgm.xpair_a.cw0: primitive 'c' element"),
+    ("X1 vss select xpositive_node2 vss", "X1 vss select xpositive_node2",
+     "xhvgm.xpair_a.x1: 3 terminals for sky130_fd_pr__nfet_g5v0d10v5"),
+    ("sky130_fd_pr__res_high_po_0p35 l=53\nX4", "sky130_fd_pr__res_high_po_0p3 l=53\nX4",
+     "no rating known for sky130_fd_pr__res_high_po_0p3 "),
+    (".ends core", "", "subcircuit core has no .ends"),
+])
+def test_garbled_extraction_fails(tmp_path, good, bad, message):
+    shutil.copy(os.path.join(CASES, "stress_extracted.sp"), tmp_path / "run.sp")
+    with open(os.path.join(CASES, "stress_extracted_cells.spice")) as handle:
+        text = handle.read()
+    assert good in text
+    (tmp_path / "stress_extracted_cells.spice").write_text(text.replace(good, bad, 1))
+    write_raw(tmp_path / "f.raw", extracted_waves())
+    result = subprocess.run([sys.executable, SCRIPT, "--netlist", str(tmp_path / "run.sp"),
+                             "--raw", str(tmp_path / "f.raw")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "margin_v" not in figures_of(result.stdout)
+    assert message in result.stderr
+
+
 # what cannot be rated
 
 def quiet_waves():
