@@ -64,10 +64,29 @@ def mos_checks(sign):
     )
 
 
+def by_potential(sign, d, s):
+    """Drain and source of a symmetric device as its voltages make them."""
+    kept = sign * (d - s) >= 0
+    return numpy.where(kept, d, s), numpy.where(kept, s, d)
+
+
+def oriented(sign):
+    # Magic names either diffusion of an extracted device its source, so the source is
+    # taken as the lower one (nmos) or the higher one (pmos) at each point
+    def reorder(check):
+        def rated(d, g, s, b):
+            drain, source = by_potential(sign, d, s)
+            return check(drain, g, source, b)
+        return rated
+    return tuple((label, reorder(check), limit) for label, check, limit in mos_checks(sign))
+
+
 # poly resistors carry no terminal rating in the table
 CHECKS = {
     "nfet": mos_checks(1.0),
     "pfet": mos_checks(-1.0),
+    "extracted nfet": oriented(1.0),
+    "extracted pfet": oriented(-1.0),
     "mim": (("mim", lambda top, bottom: numpy.abs(top - bottom), MIM_V),),
     "diode": (
         ("diode reverse", lambda a, c: c - a, DIODE_REVERSE),
@@ -317,8 +336,11 @@ def parasitic(fields):
         spice_number(fields[3]) is not None or fields[3][0] in "{'\""))
 
 
-def flatten(netlist, macros):
+def flatten(netlist, macros, extracted=()):
     """Every kit device as (path, model, kind, terminals, nodes).
+
+    Transistors below an instance of an extracted subcircuit take their source and
+    drain from their voltages, not from their order in the netlist.
 
     Below an instance of a macro subcircuit, everything is the IP: an element that
     is neither a kit device nor a bare wire r or c is an error there. At the bench
@@ -330,7 +352,7 @@ def flatten(netlist, macros):
     devices = []
     macro_instances = []
 
-    def add(path, letter, model, full):
+    def add(path, letter, model, full, drawn):
         key = (letter, model)
         if key not in KIT_DEVICES:
             raise StressError(f"{path}: no rating known for {model} as a {letter} element")
@@ -338,9 +360,11 @@ def flatten(netlist, macros):
         if len(full) != len(terminals):
             raise StressError(
                 f"{path}: {len(full)} terminals for {model}, which has {len(terminals)}")
+        if drawn and kind in ("nfet", "pfet"):
+            kind = "extracted " + kind
         devices.append((path, model, kind, terminals, full))
 
-    def walk(lines, prefix, mapping, inside, depth):
+    def walk(lines, prefix, mapping, inside, depth, drawn=False):
         if depth > 40:
             raise StressError("hierarchy deeper than 40 levels")
         for line in lines:
@@ -366,9 +390,10 @@ def flatten(netlist, macros):
                     entering = inside or model in macros
                     if model in macros:
                         macro_instances.append(path)
-                    walk(sub["body"], path + ".", dict(zip(sub["ports"], full)), entering, depth + 1)
+                    walk(sub["body"], path + ".", dict(zip(sub["ports"], full)), entering, depth + 1,
+                         drawn or model in extracted)
                 elif model.startswith(KIT):
-                    add(path, letter, model, full)
+                    add(path, letter, model, full, drawn)
                 else:
                     raise StressError(f"{path}: no subcircuit or kit device named {model}")
                 continue
@@ -385,7 +410,7 @@ def flatten(netlist, macros):
                     index, model = found
                     nodes = fields[1:index]
                     full = [resolve(node, prefix, mapping, global_nodes) for node in nodes]
-                    add(path, letter, model, full)
+                    add(path, letter, model, full, drawn)
                     continue
                 if not inside or (letter in "rc" and parasitic(fields)):
                     continue
@@ -568,6 +593,12 @@ def margins(devices, variables, table, after=None):
 def describe(row, table, times):
     margin, (path, model, kind, terminals, nodes), label, point, indices = row
     values = numpy.append(numpy.asarray(table[point], dtype=float), 0.0)
+    if kind.startswith("extracted "):
+        sign = 1.0 if kind.endswith("nfet") else -1.0
+        if sign * (values[indices[0]] - values[indices[2]]) < 0:
+            order = [2, 1, 0, 3]
+            nodes = [nodes[index] for index in order]
+            indices = [indices[index] for index in order]
     pins = " ".join(f"{terminal} {node} {values[index]:.3f} V"
                     for terminal, node, index in zip(terminals, nodes, indices))
     short = model.replace(KIT, "")
@@ -583,6 +614,8 @@ def main(argv=None):
     parser.add_argument("--raw", help="waveforms; by default the file that the deck writes")
     parser.add_argument("--macro", nargs="+", default=["hvgm"],
                         help="subcircuits that hold the IP")
+    parser.add_argument("--extracted", nargs="*", default=[],
+                        help="subcircuits extracted from a layout, whose transistors have no fixed source")
     parser.add_argument("--worst", type=int, default=8, help="rows of the least margins to list")
     parser.add_argument("--after", type=time_argument,
                         help="also give the time from this instant (s) until a device exceeds a rating "
@@ -591,7 +624,8 @@ def main(argv=None):
     try:
         netlist = parse_netlist(arguments.netlist)
         stop = stop_time(netlist)
-        devices = flatten(netlist, {name.lower() for name in arguments.macro})
+        devices = flatten(netlist, {name.lower() for name in arguments.macro},
+                          {name.lower() for name in arguments.extracted})
         raw = arguments.raw
         if raw is None:
             raw = os.path.join(os.path.dirname(arguments.netlist[0]), raw_name(netlist))

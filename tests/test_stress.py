@@ -283,7 +283,8 @@ def test_bench_parts_are_not_rated(tmp_path, capsys):
 def extracted_waves(well_b=3.3):
     levels = {"select_a": 3.3, "select_b": 3.3, "vdd": 3.3, "xhvgm.tap": 6.6,
               "electrode_a": 6.6, "electrode_b": 6.6, "xhvgm.well_a": 3.3, "xhvgm.well_b": 3.3,
-              "xhvgm.xpair_a.xpositive_node2": 0.0, "xhvgm.xpair_b.xpositive_node2": 0.0}
+              "xhvgm.xpair_a.xpositive_node2": 0.0, "xhvgm.xpair_b.xpositive_node2": 0.0,
+              "xhvgm.xpair_a.xpositive_xup3b_pullb": 9.9, "xhvgm.xpair_b.xpositive_xup3b_pullb": 9.9}
     waves = {"time": [0.0, 1e-3, 2e-3]}
     for name, value in levels.items():
         waves[f"v({name})"] = [value] * 3
@@ -294,16 +295,35 @@ def extracted_waves(well_b=3.3):
 def test_extracted_core(tmp_path, capsys):
     # pair b's well drops 0.5 V below the source of its pfet at 1 ms
     write_raw(tmp_path / "e.raw", extracted_waves(well_b=2.8))
-    code, out, err, figures = call(capsys, "stress_extracted.sp", tmp_path / "e.raw")
+    code, out, err, figures = call(capsys, "stress_extracted.sp", tmp_path / "e.raw", "--extracted", "core")
     assert code == 0, err
     assert figures["margin_v"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["margin_mim_v"] == pytest.approx(5.0, abs=1e-6)
     assert figures["margin_well_reverse_v"] == pytest.approx(7.2, abs=1e-6)
-    # x0, x1 and the MIM x2 of each pair and both well junctions; resistors carry no rating
-    assert figures["rated_devices"] == 8
+    # x0, x1, the MIM x2 and x5 of each pair and both well junctions; resistors carry no rating
+    assert figures["rated_devices"] == 10
     assert out.splitlines()[0] == (
         "stress: -0.200 V body-source forward at 1.0000 ms xhvgm.xpair_b.x0 (pfet_g5v0d10v5): "
         "d xhvgm.xpair_b.xpositive_node2 0.000 V g select_b 3.300 V s vdd 3.300 V b xhvgm.well_b 2.800 V")
+
+
+def test_extracted_source_by_potential(tmp_path, capsys):
+    # x5 lists its 9.9 V diffusion as its source; it is the drain, and vdd the source
+    write_raw(tmp_path / "s.raw", extracted_waves())
+    code, out, err, figures = call(capsys, "stress_extracted.sp", tmp_path / "s.raw", "--extracted", "core")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["margin_body_drain_reverse_v"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["margin_body_source_reverse_v"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["margin_vgd_v"] == pytest.approx(3.9, abs=1e-6)
+    assert (" body-drain reverse at 0.0000 ms xhvgm.xpair_a.x5 (nfet_g5v0d10v5): "
+            "d xhvgm.xpair_a.xpositive_xup3b_pullb 9.900 V g select_a 3.300 V s vdd 3.300 V b 0 0.000 V") in out
+
+    # read in netlist order, the same device is far over its body-source rating
+    code, out, err, figures = call(capsys, "stress_extracted.sp", tmp_path / "s.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(-4.4, abs=1e-6)
+    assert " body-source reverse at 0.0000 ms xhvgm.xpair_" in out.splitlines()[0]
 
 
 @pytest.mark.parametrize("good, bad, message", [
