@@ -1,6 +1,7 @@
 limiter: one muxp ramped through its three taps at 5 kHz, held, then released
 .include $ROOT/spice/wells.spice
 .include $ROOT/spice/muxp.spice
+.include $ROOT/benches/rated.spice
 
 .param period = 200u
 .param t_select1 = {1.25 * period}

@@ -158,25 +158,47 @@ proc mp_limiter {cell isolated} {
     finish $cell
 }
 
-# D1 and D2: the diode and its two well selectors in one n-well at well
+# D1 and D2: the diode, the rail switch and the cathode selector in the n-well at
+# well, the tie in an n-well at tie, and the rail driver in an n-well at mid and in
+# the substrate. Wells of different nets stand 2.5 um apart.
 proc mp_diode {} {
     begin mp_diode
     set ::channels {
-        gates {anode cathode}
-        drains {cathode anode well}
+        gates {cathode top tieb midb}
+        drains {cathode anode well rail tie out mid low vss}
     }
-    channel gates [expr {-1.05 - $::pitch}]
+    channel gates [expr {-1.05 - $::pitch * 3}]
     channel drains 4.7
 
     set x [strip p 0 0 1 {cathode {0.5 cathode} anode} down gates drains]
-    set x [strip p [expr {$x + 0.6}] 0 4 {anode {0.5 cathode} well {0.5 anode} cathode} down gates drains]
+    set x [strip p [expr {$x + 0.6}] 0 4 {rail {0.5 cathode} well {0.5 top} cathode} down gates drains]
     set well_tap [expr {$x + 0.6}]
     tap n $well_tap 0 4 well drains up
-    rect nwell -0.5 -0.5 [expr {$well_tap + 0.67}] 4.5
+    set well_right [expr {$well_tap + 0.67}]
+    rect nwell -0.5 -0.5 $well_right 4.5
 
-    capacitor mp_cap_5 5.5 5.3 well drains anode drains
-    route {cathode -1.2 anode -2.0}
-    foreach {net channel} {anode drains cathode drains well drains} { port_label $net $channel }
+    set tie_left [expr {$well_right + 3.0}]
+    set x [strip p $tie_left 0 1 {well {0.5 tieb} tie} down gates drains]
+    set tie_tap [expr {$x + 0.6}]
+    tap n $tie_tap 0 1 tie drains up
+    set tie_right [expr {$tie_tap + 0.67}]
+    rect nwell [expr {$tie_left - 0.5}] -0.5 $tie_right 1.5
+
+    set mid_left [expr {$tie_right + 3.0}]
+    set x [strip p $mid_left 0 1 {out {0.5 midb} mid} down gates drains]
+    set mid_tap [expr {$x + 0.6}]
+    tap n $mid_tap 0 1 mid drains up
+    set mid_right [expr {$mid_tap + 0.67}]
+    rect nwell [expr {$mid_left - 0.5}] -0.5 $mid_right 1.5
+
+    set x [strip n [expr {$mid_right + 2.5}] 0 1 {out {0.5 midb} low} down gates drains]
+    tap p [expr {$x + 0.8}] 0 1 vss drains up
+
+    capacitor mp_cap_5 5.5 7.5 well drains anode drains
+    route {cathode -1.2}
+    foreach {net channel} {anode drains cathode drains well drains rail drains out drains tie drains mid drains low drains vss drains top gates tieb gates midb gates} {
+        port_label $net $channel
+    }
     finish mp_diode
 }
 
@@ -355,12 +377,12 @@ mp_core {
     {
         up3b mp_shift_up {in sel3_d2 inb sel3_d2b out sel3 outb sel3b bot vdd mid tap_p2 top tap_p3 bot_body vss mid_body tap_p2}
         limit1 mp_limiter {a phi1 b phi2 sel sel1 node node1 lo vss hi vdd body vss hold sel2_d1b keep vdd}
-        limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold tap_p2 keep vdd}
+        limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold sel3_d2b keep vdd}
         limit3 mp_limiter_isolated {a fly2a b fly2b sel sel3 node node3 lo tap_p2 hi tap_p3 body tap_p2 hold tap_p3 keep tap_p3}
     }
     {
-        block1 mp_diode {anode node1 cathode node2 well well1}
-        block2 mp_diode {anode node2 cathode node3 well well2}
+        block1 mp_diode {anode node1 cathode node2 well well1 rail rail1 out rail1 low vdd mid tap_p2 midb sel2b top rail1 tie tap_p2 tieb sel2b vss vss}
+        block2 mp_diode {anode node2 cathode node3 well well2 rail node2 out spare2 low vdd mid tap_p2 midb tap_p2 top node2 tie tap_p3 tieb tap_p3 vss vss}
         block3 mp_diode_tied {anode node3 cathode electrode}
         release mp_release {rel rel relb relb phi1 phi1 phi2 phi2 electrode electrode vdd vdd vss vss}
     }

@@ -19,21 +19,29 @@ xup3b sel3_d2 sel3_d2b sel3 sel3b vdd tap_p2 tap_p3 vss tap_p2 mp_shift_up
 * limiter cells, clocked in their own domains
 * Cell 1 dumps in phi2, about 50 ns after cells 2 and 3 dump on the pump edge, so
 * node1 is held at vdd whenever select 2 is up. Left floating, it rose with node2
-* through D1 and forward-biased the drain of S_P1.
+* through D1 and forward-biased the drain of S_P1. node2 is held at tap_p2 while
+* select 3 is up for the same reason, because node3 lifted it up to 0.38 V above
+* tap_p2 once cell 3 ran.
 * The NMOS of cell 2 sit in the substrate, so its stack nodes are kept at vdd, not at
 * tap_p2, to stay within 5.5 V of their body.
 xlimit1 phi1 phi2 sel1 node1 vss vdd vss sel2_d1b vdd mp_limiter
-xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss tap_p2 vdd mp_limiter
+xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss sel3_d2b vdd mp_limiter
 xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 tap_p3 tap_p3 mp_limiter
 
 * blocking chain
-* D1 and D2 either block a whole VDD or carry the leakage of every well downstream, so
-* their cross-coupled selectors hold the well in a hold. D3 carries only the electrode's
-* leakage in a hold, far below a threshold, so its n-well sits on node3 itself. The
-* electrode stood above node3 by at most 0.16 V under the other pair's ramp and 0.22 V
-* over the whole muxp_actuate run at ff_hot, on the schematic.
-xblock1 node1 node2 well1 mp_diode
-xblock2 node2 node3 well2 mp_diode
+* The first dump of cell 2 lifts node2 past node1 by up to a threshold within a few
+* ns, where neither cross-coupled selector conducts. D1's well is therefore tied to
+* tap_p2 while select 2 is up, so it stands above node2 before cell 2 dumps, and to
+* vdd otherwise through a switch gated by node2, which lets the well down no further
+* than a threshold above node2 after a hold. Its cathode selector is gated by the
+* same rail, so it never conducts from the tied well into node2.
+* D2 keeps its cross-coupled selectors (rail and top on node2), with its tie held off
+* and its rail driver unused. D3 carries only the electrode's leakage in a hold, far
+* below a threshold, so its n-well sits on node3 itself. The electrode stood above
+* node3 by at most 0.16 V under the other pair's ramp and 0.22 V over the whole
+* muxp_actuate run at ff_hot, on the schematic.
+xblock1 node1 node2 well1 rail1 rail1 vdd tap_p2 sel2b rail1 tap_p2 sel2b vss mp_diode
+xblock2 node2 node3 well2 node2 spare2 vdd tap_p2 tap_p2 node2 tap_p3 tap_p3 vss mp_diode
 xblock3 node3 electrode mp_diode_tied
 
 xrelease rel relb phi1 phi2 electrode vdd vss mp_release
@@ -56,10 +64,12 @@ xwells vss vdd vddl tap_p2 tap_p3 well1 well2 node3 muxp_wells
 xnwell1 vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=91.72 perim=129.9
 * n-wells at vddl: the input inverters of the four input shifters
 xnwell_vddl vss vddl sky130_fd_pr__model__parasitic__diode_ps2dn area=16.2 perim=34.16
-* n-wells at tap_p2: cell 2 and the PMOS of xup2 and xup3a
-xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=323.6 perim=246
-* deep n-wells at tap_p3 under cell 3 (34 x 10.82) and xup3b (50.9 x 10.67)
-xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=910.98 perim=212.78
+* n-wells at tap_p2: cell 2, the PMOS of xup2 and xup3a, and 2.85 x 2 um each for the
+* tie of D1 and the rail drivers of D1 and D2
+xnwell2 vss tap_p2 sky130_fd_pr__model__parasitic__diode_ps2dn area=340.7 perim=275.1
+* deep n-wells at tap_p3 under cell 3 (34 x 10.82) and xup3b (50.9 x 10.67), and the
+* 2.85 x 2 um n-well of the tie of D2
+xnwell3 vss tap_p3 sky130_fd_pr__model__parasitic__diode_ps2dn area=916.68 perim=222.48
 * their p-wells at tap_p2, 8.81 x 2.05 under cell 3's NMOS and 4.94 x 2.05 under the
 * keepers of xup3b
 xwell3 tap_p2 tap_p3 well_pw2nd area=28.19 perim=35.7

@@ -166,7 +166,7 @@ stopped clock with both pairs released was not simulated.
 | clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time, crossing near mid-rail) and phi1 and phi2 (non-overlapping by 37 to 65 ns, each rising through a res_high_po into its own MIM, both low while stopped) |
 | pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2; each output PMOS in its own n-well held at the higher of its flying node and tap |
 | pump_neg | the mirror, reaching tap_n1 and tap_n2; each output NMOS in its own isolated p-well held at the lower of its terminals, over a deep n-well at vss; the stage-1 input PMOS in an n-well at vdd |
-| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 and D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, and node1 is held at vdd while select 2 is up |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2 at tap_p2 while select 3 is up |
 | muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
 Every well and deep n-well junction of the drawn cores is a kit diode instance in
@@ -220,7 +220,9 @@ the release path, tap_p2 in cell 2, xup2 and xup3a, and tap_p3 in cell 3 and xup
 whose n-well holds their PMOS and surrounds a p-well at tap_p2 with the NMOS of cell 3
 or the keepers of xup3b. xup2 and xup3a use mp_shift_up_substrate, with their keepers in
 the substrate. D1, D2 and D3 each have an n-well of their own, at well1, well2 and
-node3. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
+node3, and the tie and the rail driver of D1 and D2 stand beside it in 2.85 x 2 um
+n-wells at tap_p2 (at tap_p3 for the tie of D2), with the driver's NMOS in the
+substrate. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
 (22 x 22 um) between cp and the cell's lo, the 4 x 4 um capacitors of each input
 shifter between its outputs and vss, the 5 x 5 um capacitors of D1 and D2 between well
 and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
@@ -252,15 +254,15 @@ same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
-| pair_core | 340.59 x 121.60 | 41416 | no violation | 249 devices and 25 ports match |
-| muxp_core | 207.04 x 117.41 | 24309 | no violation | 136 devices and 19 ports match |
+| pair_core | 344.59 x 123.20 | 42453 | no violation | 255 devices and 25 ports match |
+| muxp_core | 211.04 x 119.01 | 25116 | no violation | 142 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
 | mp_shift_in | 17.92 x 11.37 | 204 | no violation | 8 devices and 6 ports match |
 | mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
 | mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
 | mp_limiter | 33.99 x 22.40 | 761 | no violation | 18 devices and 9 ports match |
 | mp_limiter_isolated | 36.04 x 22.40 | 807 | no violation | 18 devices and 9 ports match |
-| mp_diode | 11.12 x 9.84 | 109 | no violation | 4 devices and 3 ports match |
+| mp_diode | 21.80 x 13.24 | 289 | no violation | 7 devices and 12 ports match |
 | mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
 | mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
 
