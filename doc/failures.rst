@@ -459,8 +459,8 @@ limiter ramp stopped at 1.2 V. A PMOS from C_Pk to the same well, gated with S_P
 slowed the limiter run at ss_cold more than fivefold from the select-3 edge. The first
 dump of each step moves the cathode about 1.5 V in about 3 ns, into the range where
 neither cross-coupled selector conducts, so a tie of these wells must also switch
-both selectors off while it holds the well. D1 stays 0.46 V (tt) and 0.44 V (ff_cold)
-beyond the forward limit in the stress run.
+both selectors off while it holds the well. D1 stayed 0.46 V (tt) and 0.44 V
+(ff_cold) beyond the forward limit in the stress run until the tie of the next entry.
 
 Stage-2 input switches forward-biased at start-up
 -------------------------------------------------
@@ -631,3 +631,75 @@ zero at ss_cold it stopped the run with a timestep too small at the first pump e
 set in latch, stress and stress_reset only. It also shifted the disturbance in the
 actuate run by 7.6 mV and the negative-side peak by 2 %, so actuate and negpeak run
 without it.
+
+First dump of a step leaves the D1 well behind
+----------------------------------------------
+
+The first dumps of cell 2 lift node2 past node1 by 0.7 to 1.4 V within about 10 ns.
+In that range neither cross-coupled selector conducts, and between dumps the anode
+selector pulled the well back to node1, so every early dump forward-biased node2 into
+well1, by 0.77 V in the stress run at tt. D1's well is now tied to tap_p2 by a
+1 / 0.5 PMOS as soon as select 2 rises, before cell 2 dumps. Otherwise it goes to a
+rail (vdd, or tap_p2 with select 2) through a 4 / 0.5 PMOS gated by node2, which lets
+the well down no further than a threshold above node2. The anode selector is removed,
+and the cathode selector is gated by the rail, so it never conducts from the tied well
+into node2. D1 then left the 30 worst devices of the stress run at tt (-0.372 V, on
+pump_neg). D1 and D2 share the leaf, and D2 keeps its cross-coupled selectors with
+the tie held off and the rail driver unused. D2 still lags the step to select 3
+(0.60 V forward at tt).
+
+Well rail taken from the select shifter output
+----------------------------------------------
+
+With D1's well switched straight onto sel2, the limiter run stopped with a timestep
+too small at a phi1 edge (5.3 ms, tt) with both Gear and trapezoidal steps. A 1 / 0.5
+inverter inside the leaf now drives the rail. A cathode selector gated by tap_p2, meant
+to stay off while the well was tied, had 6.1 V from gate to node2 once enable went low
+and node2 fell to 0.07 V (stress run at tt, 39.7 ms). Its gate now follows the rail.
+
+tap_p3 tie for D2
+-----------------
+
+Tying D2's well to tap_p3 at select 3 gave 6.2 V from gate to well on the devices
+gated by node3, because node3 is only about 3.5 V when select 3 rises after a minimum
+dwell (limiter bench, tt, 6.65 ms). It was not kept.
+
+node2 lifted above tap_p2 while select 3 is up
+----------------------------------------------
+
+Once cell 3 ran, node3 lifted node2 up to 7.0 V, which forward-biased S_P2's drain
+0.38 V into tap_p2 (limiter bench, tt, Gear, 9.7 ms). Cell 2's hold device now takes
+sel3_d2b, so node2 is held at tap_p2 while select 3 is up.
+
+Cathode capacitor with trapezoidal steps
+----------------------------------------
+
+A limiter run with a MIM from well to cathode took over 15 minutes with trapezoidal
+steps and did not finish. With Gear the limiter run takes 2.7 minutes at tt, so the
+limiter bench uses Gear like the other rated benches.
+
+Extracted transistors have no fixed source
+------------------------------------------
+
+Magic names either diffusion of a transistor its source. The stress measurement rated
+X232 of xup3b in the extracted pair_core at 9.9 V of body-source reverse bias
+(-4.4 V), where the same device in the schematic has its source at vdd. Transistors of
+an extracted subcircuit (``--extracted``) now take the lower diffusion (nmos) or the
+higher one (pmos) as their source at each point. A file that ends inside a subcircuit
+now fails, where a cut-short extraction took in the next file's lines.
+
+Drawn core against the schematic
+--------------------------------
+
+The macro on the extracted cores (sweeps/extracted.toml, tt) moved the latch power
+from 47.7 to 65.5 nW, tap_p3 down by 144 mV and the negative-side peak from 1.0 to
+2.1 uA. Removing every wiring capacitor of the extraction gave the schematic figures
+back. phi1 and phi2 run side by side with 13.3 fF between them in each core, and
+couple 11 fF into node3 and 10 fF into rel, which doubled node3's swing to 860 mV.
+negative_n1 slews about 300 V/us when negative is asserted and couples 2.8 fF into the
+negative electrode, a 2.1 uA spike 15 ns after the edge. In mp_shift_up, pull and
+pullb couple 1.68 fF, and pullb falling 6 V in about a nanosecond takes pull to
+-0.69 V. Not fixed: those tracks need separating or shielding with vss. The rated
+benches took about 60 % longer on the extracted cores and their time-outs had to grow.
+The planted fault s1_gate_electrode_side patches the schematic only, so it no longer
+reaches a negpeak run on the extracted muxn_core.
