@@ -312,6 +312,36 @@ as S1 conducts. The extracted netlist couples the negative electrode to sink_on 
 above those of the macro's negpeak bench on the schematic (1.01 uA at tt), whose taps
 come from the pump.
 
+### Macro on the extracted cores
+
+spice/hvgm.spice instances pair_core for each pair, with muxp_wells and muxn_wells
+beside it. signoff/hvgm.toml takes pair_core from its schematic, and
+sweeps/extracted.toml takes it, and the muxn_core of the negpeak bench, from the
+layout with their wiring capacitance (`signoff sim sweeps/extracted.toml BENCH
+--corner C`, outside CI). Its stress measurement takes the source of each extracted
+transistor from its voltages, because Magic may name either diffusion the source.
+The figures below are single runs at tt of that configuration, before the D1 well tie
+of muxp and the phase parking of clock_gen, against the schematic of the same design.
+
+| Bench | Figure | Schematic | Extracted |
+|---|---|---|---|
+| latch | held differential (V) | 14.39 | 14.32 |
+| latch | ripple (mV) | 22.6 | 19.1 |
+| latch | power (nW) | 47.7 | 65.5 |
+| negpeak | peak at 3.135 / 3.465 V (uA) | 0.87 / 1.01 | 1.88 / 2.11 |
+| stress | device ratings (V) | -0.466 | -0.391 |
+| wake | t90 (ms), device ratings (V) | | 21.3, -0.482 |
+| actuate | ramp (ms) | | 12.4 |
+
+Removing every wiring capacitor from the extracted netlists gave the schematic figures
+back. phi1 and phi2 run side by side in each core with 13.3 fF between them and couple
+into node3 and rel, which costs the power, and negative_n1 couples 2.8 fF into the
+negative electrode, which doubles the peak. The rated benches take about 60 % longer.
+Pair b's preload in the actuate bench no longer settles (6.5 mV/ms), so no disturbance
+is given, and the planted fault s1_gate_electrode_side patches the schematic only. The
+macro rows therefore stay on the schematic until the tracks are separated or shielded,
+and the extracted_core row of signoff/pending stays open.
+
 The planted layout fault core_deep_nwell (tests/faults/core_deep_nwell.patch) leaves the
 deep n-well out of muxn_core. Its isolated p-wells then join the substrate, and the lvs
 item of pair_core fails with tap_n1, tap_n2 and block_well shorted to vss.
@@ -378,6 +408,7 @@ signoff/pending, which the test command prints.
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
 | `make layout` | draws muxn_core, the muxp leaves, muxp_core and pair_core in Magic (build/layout/), and the picture doc/pair_core.png |
+| `signoff sim sweeps/extracted.toml BENCH --corner C` | outside CI: a macro bench on the extracted pair cores |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
@@ -395,7 +426,7 @@ its tests (numpy, pytest).
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
 | scripts/ | the device stress measurement |
-| sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop) |
+| sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop, the macro on the extracted cores) |
 | tests/ | unit tests of the scripts, with their own inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the macro (hvgm.toml) and of the drawn core (pair_core.toml), the locked limits and the pending list |
 | doc/ | the review table, the design failures and the picture of pair_core (made by `make layout`) |
