@@ -130,9 +130,11 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        pair's ramp was measured (the electrode stays within 0.17 V above node3 at
        ff_hot). The muxn element is 1 / 1 with two 48 / 0.5 selectors to the
        cathode in series, sized for the start of a negative switch, the worst case
-       found (0.24 V at ff_hot). D1 and D2 carry a MIM from well to anode, and
-       still lag the first dump of each limiter step by up to 0.76 V at tt, so
-       the rating rows stay open.
+       found (0.24 V at ff_hot). D1's well is tied to tap_p2 from the rise of
+       select 2, before cell 2 dumps, and otherwise to vdd through a switch gated
+       by node2, with the anode selector removed. D2 keeps its cross-coupled
+       selectors and a MIM to its anode, and still lags the step to select 3 by
+       0.60 V at tt, so the rating rows stay open.
      - stress, stress_reset, wake (device ratings); muxp_actuate and muxn_wells
        (well bias per element)
    * - 15
