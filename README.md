@@ -168,12 +168,12 @@ well is at most 0.27 V forward (ff with high R and C).
 The clock must run whenever a pair is held, because the taps decay under the held
 electrodes once the pump stops, and the blocking elements and limiter switches then
 carry the difference. The clock-stop run (`make clockstop`, schematic, on the circuits
-of the crossed-corner run) holds both pairs at 2 kHz for 10 ms, stops the clock and
+of the Results section) holds both pairs at 2 kHz for 10 ms, stops the clock and
 rates every device until 400 ms. A device counts once it leaves a rating that it held
 from 5 ms, after the bench's start has settled, until the stop. The first to do so is
 D3 of each pair, whose n-well is tied to node3: node3 follows tap_p3 down while the
 electrode holds, and the electrode's drain junction passes 0.3 V of forward bias
-4.55 ms after the stop at ff_hot and 14.95 ms after it at ss_hot. The clock may
+4.55 ms after the stop at ff_hot and 14.86 ms after it at ss_hot. The clock may
 therefore stop for at most 4 ms with a pair held. Enable low and reset release both
 pairs before they lower run. A stopped clock with both pairs released was not
 simulated.
