@@ -75,15 +75,15 @@ tap_p2, D3 for tap_p3). The positive electrode's level at each target comes from
 block bench muxp_targets (`signoff sim sweeps/blocks.toml muxp_targets --corner C`,
 schematic): three muxp on the real positive pump at 5 kHz, each held at one target
 with 10.5 pF, 12 ms from a start near the settled levels, averaged over the last clock
-cycle. The level at target 1 still rose by 5 to 17 mV/ms at the end, so it is a lower
+cycle. The level at target 1 still rose by 6 to 18 mV/ms at the end, so it is a lower
 bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1, tap_p1 (V) | 1.92 | 1.70 | 1.81 | 2.09 | 2.39 |
-| 2, tap_p2 (V) | 5.45 | 5.11 | 5.19 | 5.75 | 5.79 |
-| 3, tap_p3 (V) | 8.79 | 8.47 | 8.40 | 9.25 | 9.22 |
-| tap_p3 in the same run (V) | 9.19 | 9.12 | 8.84 | 9.42 | 8.99 |
+| 1, tap_p1 (V) | 1.93 | 1.71 | 1.82 | 2.10 | 2.40 |
+| 2, tap_p2 (V) | 5.45 | 5.11 | 5.18 | 5.75 | 5.79 |
+| 3, tap_p3 (V) | 8.79 | 8.47 | 8.41 | 9.25 | 9.23 |
+| tap_p3 in the same run (V) | 9.19 | 9.12 | 8.84 | 9.40 | 8.99 |
 
 ### CPU time
 
