@@ -1,12 +1,6 @@
 stress_reset: both pairs held, then reset held for 60 ms with the clock running, then released
 .include $ROOT/benches/sequenced.spice
 .include $ROOT/benches/rated.spice
-
-* Device bypass skips the model of a device whose terminals have not moved. At tt it
-* moved every margin of stress and stress_reset by at most 2.5 mV and cut their run
-* time by a fifth to a third. wake runs without it, because it stopped the power-up
-* from zero at ss_cold at the first pump edge.
-.option bypass=1
 .include $ROOT/benches/supplies_charged.spice
 .param dwell_cycles=0 release_cycles=0
 

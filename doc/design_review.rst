@@ -232,9 +232,8 @@ its netlists, benches, stress script and sequencer and ran them at tt.
      - KLU for every simulation (the same figures in 0.63 of the time), a latch
        bench that starts below its settled levels with static selects, shorter
        benches, a cheaper clock edge, steps of at most 0.5 us in negpeak, a 2 kHz
-       clock while the held reset has stopped the pump, and device bypass in latch,
-       stress and stress_reset (every stress margin within 2.5 mV and the latch
-       figures within 1 % at tt).
+       clock while the held reset has stopped the pump, and device bypass in the
+       latch bench (its figures within 1 % at tt).
      - the run table in the README
    * - 27
      - The lower targets lose one threshold for each blocking element in their

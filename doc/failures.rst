@@ -627,10 +627,12 @@ Device bypass at power-up
 Device bypass moved no stress margin by more than 2.5 mV at tt and took a fifth to a
 third off the run time of stress, stress_reset, wake and latch. In the wake run from
 zero at ss_cold it stopped the run with a timestep too small at the first pump edge
-(0.3 ms, gate_n of clock_gen), where the same deck without bypass reaches t90. It is
-set in latch, stress and stress_reset only. It also shifted the disturbance in the
-actuate run by 7.6 mV and the negative-side peak by 2 %, so actuate and negpeak run
-without it.
+(0.3 ms, gate_n of clock_gen). In the stress runs at ss_hot, ff_cold and ff_hot its
+operating point was wrong: vdd sat at 2.48 V behind its 10 Ohm source and the stage-2
+p-well of pump_pos (body2) at 5.4 V, 2.6 V forward, where the same deck without bypass
+starts with both at 3.465 V (ff_cold). It also shifted the disturbance in the actuate
+run by 7.6 mV and the negative-side peak by 2 %. It is kept in the latch bench only,
+whose figures stayed within 0.3 % of the runs without it at every corner.
 
 First dump of a step leaves the D1 well behind
 ----------------------------------------------
