@@ -632,7 +632,7 @@ operating point was wrong: vdd sat at 2.48 V behind its 10 Ohm source and the st
 p-well of pump_pos (body2) at 5.4 V, 2.6 V forward, where the same deck without bypass
 starts with both at 3.465 V (ff_cold). It also shifted the disturbance in the actuate
 run by 7.6 mV and the negative-side peak by 2 %. It is kept in the latch bench only,
-whose figures stayed within 0.3 % of the runs without it at every corner.
+whose operating point was checked at every corner (vdd and body2 at the supply).
 
 First dump of a step leaves the D1 well behind
 ----------------------------------------------
