@@ -30,42 +30,49 @@ the g5v0d10v5 devices.
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` in a fresh clone (8 cores,
-empty HOME, 54 minutes, SIGNOFF OPEN for hvgm and SIGNOFF PASS for pair_core), on the
-schematic at the five locked corners, with junction areas on every device, the well
-junctions of the drawn cores and estimated wire loads on the taps and electrodes. The
-core of a pair is drawn (see Layout) and its own row is simulated extracted, but the
-macro still simulates muxp and muxn from their schematic, so no figure in this table
-is from an extracted netlist, and the model is not built yet, so none is from the
-model. signoff/pending lists every row that is not met, with its reason. The stretch
-row of 15 V is missed at ss_cold, ss_hot and tt.
+The figures below are on the schematic at the five locked corners, with junction areas
+on every device, the well junctions of the drawn cores and estimated wire loads on the
+taps and flying nodes. Most come from one whole run of `.ci/run` in a fresh clone (8
+cores, empty HOME, SIGNOFF OPEN for hvgm and SIGNOFF PASS for pair_core) on the
+circuits of this description. In that run the stress and held-reset benches still
+used device bypass, whose operating point was wrong at ss_hot, ff_cold and ff_hot
+(see doc/failures.rst), and the stress run at ss_cold and the wake run at ff_hot
+outlasted their time-outs while other simulations shared the machine. The stress and
+held-reset figures at those four corners come from single runs of the same benches
+without bypass (`signoff sim signoff/hvgm.toml BENCH --corner C`) on the same
+circuits. A rerun of wake at ff_hot had not finished when this was written, so that
+corner gives no start-up figure here (the run before the last repairs gave 21.3 ms). The core of a pair is drawn (see Layout), and
+the macro on the extracted cores is a separate run outside CI (see Macro on the
+extracted cores), so no figure in this table is from an extracted netlist, and the model
+is not built yet, so none is from the model. signoff/pending lists every row that is not
+met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| held differential (V) | at least 12 | 14.39 | 13.53 | 13.76 | 15.06 | 15.14 | latch |
-| ripple (mV) | at most 100 | 22.6 | 21.4 | 24.5 | 18.9 | 17.4 | latch |
-| latch power (nW) | at most 1000 at tt (stretch 400) | 47.7 | | | | | latch |
-| actuate time (ms) | at most 25 | 12.6 | 12.6 | 12.0 | 13.0 | 12.6 | actuate |
-| disturbance (mV) | at most 200 | 59.0 | 29.1 | 37.2 | none | 102.6 | actuate |
-| start-up t90 (ms) | at most 25 | 21.1 | none | none | none | 21.3 | wake |
-| peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.01 | 0.91 | 0.92 | 1.13 | 1.12 | negpeak |
-| device ratings, stress (V) | at least 0 | -0.47 | -0.49 | -0.47 | -0.44 | -0.42 | stress |
-| device ratings, wake (V) | at least 0 | -0.46 | none | none | none | -0.42 | wake |
-| device ratings, held reset (V) | at least 0 | -0.46 | -0.49 | -0.48 | -0.44 | -0.60 | stress_reset |
+| held differential (V) | at least 12 | 14.43 | 13.54 | 13.77 | 15.07 | 15.15 | latch |
+| ripple (mV) | at most 100 | 21.2 | 21.1 | 24.1 | 18.8 | 17.2 | latch |
+| latch power (nW) | at most 1000 at tt (stretch 400) | 47.2 | | | | | latch |
+| actuate time (ms) | at most 25 | 12.0 | 12.0 | 11.6 | 12.2 | 11.8 | actuate |
+| disturbance (mV) | at most 200 | 76.0 | 28.5 | 37.3 | 255.2 | 101.0 | actuate |
+| start-up t90 (ms) | at most 25 | 20.5 | none | 19.8 | 21.1 | none | wake |
+| peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.02 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
+| device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
+| device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | -0.44 | none | wake |
+| device ratings, held reset (V) | at least 0 | -0.38 | -0.44 | -0.50 | -0.37 | -0.60 | stress_reset |
 
 A held differential is given only while every electrode still rises over the 2 ms
 window, so each is a lower bound. The disturbance is given only where pair b moves by
-at most 1 mV/ms before the ramp. Pair b is preloaded at the level that a 40 ms static
-hold approached at each corner, because a held electrode settles against its own
-leakage with a time constant of tens of milliseconds. After the last repairs pair b
-still moved by -1.42 mV/ms at ff_cold, so no figure is given there. The wake run
-stops with a timestep too small at ss_cold (5.6 us, a stage-1 well of pump_neg) and at
-ss_hot (0.6 ms, a node of the clock sampler, with Gear integration; the same deck
-with trapezoidal steps ran at ss_hot to t90 20.3 ms), and at ff_cold it ends after its
-operating point, so neither t90 nor its rating is measured there. The worst device in
-the stress and held-reset runs is D1 (and D2) of muxp, whose well lags the first dump
-of a limiter step, and pump_pos stage 1 when the pump restarts after a reset at
-ff_hot.
+at most 1 mV/ms before the ramp. Pair b is preloaded near its settled level at each
+corner, because a held electrode settles against its own leakage with a time constant
+of tens of milliseconds. Settled that way, pair b rises by 255 mV at ff_cold while pair
+a ramps, over the limit. The wake run from zero stops with a timestep too small at
+ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen), so neither t90 nor
+its rating is measured there. The worst devices are the first-edge junctions of the
+pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos stage 1 at
+the first edges from zero and after a long reset), D2 of muxp at the step to select 3,
+the first edge of limiter cell 2, and D3 in the held-reset run at ss_cold. Two of the twelve mismatch samples at 3.135 V
+gave peaks of 0.06 uA, far below the others (0.86 to 0.87 uA), which was not looked
+into.
 
 ### Positive levels
 
@@ -87,38 +94,47 @@ bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 ### CPU time
 
-Each run is one ngspice thread with KLU. The minutes below are each run's time from
-its deck to its last log line in the whole run above, with eight runs at once on 8
-cores (`run-times` over build/signoff/hvgm and build/signoff/pair_core), so a run alone
-is faster.
+Each run is one ngspice thread with KLU. The table below gives each run's time from its
+deck to its last log line in the whole run of the Results section (`run-times` over
+build/signoff/hvgm and build/signoff/pair_core). Up to ten more simulations shared the
+8 cores during most of that run, so its runs were slower than in a CI of their own, the
+stress run at ss_cold and the wake run at ff_hot were stopped at their time-outs, and
+the wake run at ss_cold stopped at 0.3 ms. The run before, with eight runs at once and
+no other load, took 315 CPU-minutes with the same benches.
 
 | Bench | Simulated | Runs | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects | 5 | 1.9 to 2.1 | 10.0 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 to 0.6 | 16.1 |
-| actuate | 29 ms at 5 kHz | 5 | 11.5 to 12.1 | 58.9 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 18.1 (three runs stop early) | 35.9 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 19.3 to 21.4 | 101.5 |
-| stress_reset | 85 ms, 2 kHz while the pump is stopped, Gear | 5 | 15.8 to 16.7 | 81.0 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.5 to 0.9 | 6.6 |
-| planted faults | negpeak at every corner and both ends; pair_core LVS | | 57 s of wall time | about 5 |
-| all | | | | about 315 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.8 to 2.1 | 9.7 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 to 0.7 | 18.7 |
+| actuate | 29 ms at 5 kHz | 5 | 12.6 to 13.2 | 64.7 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 20.7 (one stops early, one stopped at 25 min) | 61.2 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | up to 24.1 (one stopped at 30 min) | 93.5 |
+| stress_reset | 85 ms, 2 kHz while the pump is stopped, Gear | 5 | up to 18.1 | 63.8 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.9 to 2.0 | 16.5 |
+| all | | | | 328 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
-2-core machine needs to land within its 120 minutes, and the wake runs that stop early
-hide about 50 more. A clock edge costs about 100 accepted timepoints at tt in a
-running hold, in about twenty events spread over the clock sampler, the phases, the
-pump plates and the muxp limiter cells, and about 45 even with the pump stopped,
-spent in the bench's clock buffer and the sampler's input inverter, whose edges are
-under a nanosecond. Each source breakpoint costs about 20 more, as the step grows back
-from 2 ns. Measured and not kept: `.option xtrtol=2` cut the stress run at tt by 16 %
-but moved its MIM margin by 0.31 V and its Vgs margin by 0.10 V, and slower or
-resistor-fed plate edges raised the timepoints by 5 to 30 % and lowered tap_p3. Gear
-integration costs about 15 % over trapezoidal steps in the rated benches, which it
-keeps free of single-timepoint spikes. negpeak's steps of at most 0.5 us read both
-peaks within 0.5 % of 0.2 us steps (higher) in 0.4 of the time, and the held-reset
-run clocks at 2 kHz once the pump has stopped, with pulse trains that end after their
-last pulse, which cut its timepoints by 17 %.
+2-core machine needs to land within its 120 minutes. A clock edge costs about 100
+accepted timepoints at tt in a running hold, in about twenty events spread over the
+clock sampler, the phases, the pump plates and the muxp limiter cells, and about 45
+even with the pump stopped, spent in the bench's clock buffer and the sampler's input
+inverter, whose edges are under a nanosecond. Each source breakpoint costs about 20
+more, as the step grows back from 2 ns. In the latch bench at tt, 75 % of the time is
+spent loading the device models (about 5 Newton iterations a timepoint, a quarter of
+the timepoints rejected). Device bypass, which skips the model of a device whose
+terminals have not moved, cut the latch run by a third with its figures within 1 %, and
+is kept there. In the other benches it was not kept: it gave a wrong operating point in
+the stress runs at three corners, stopped the wake run at ss_cold, and moved the
+disturbance by 7.6 mV and the negative-side peak by 2 %. Measured and not kept
+before: `.option xtrtol=2` cut the stress run at tt by 16 % but moved its MIM margin
+by 0.31 V and its Vgs margin by 0.10 V, and slower or resistor-fed plate edges raised
+the timepoints by 5 to 30 % and lowered tap_p3. Gear integration costs about 15 % over
+trapezoidal steps in the rated benches, which it keeps free of single-timepoint
+spikes. negpeak's steps of at most 0.5 us read both peaks within 0.5 % of 0.2 us steps
+(higher) in 0.4 of the time, and the held-reset run clocks at 2 kHz once the pump has
+stopped, with pulse trains that end after their last pulse, which cut its timepoints
+by 17 %. The macro on the extracted cores takes about 60 % longer in the rated
+benches.
 
 ## Crossed corners
 
