@@ -40,8 +40,9 @@ used device bypass, whose operating point was wrong at ss_hot, ff_cold and ff_ho
 outlasted their time-outs while other simulations shared the machine. The stress and
 held-reset figures at those four corners come from single runs of the same benches
 without bypass (`signoff sim signoff/hvgm.toml BENCH --corner C`) on the same
-circuits. A rerun of wake at ff_hot had not finished when this was written, so that
-corner gives no start-up figure here (the run before the last repairs gave 21.3 ms). The core of a pair is drawn (see Layout), and
+circuits. A rerun of wake at ff_hot with little other load did not finish within its
+35-minute time-out either, so that corner gives no start-up figure here (the run
+before the last repairs gave 21.3 ms). The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
 extracted cores), so no figure in this table is from an extracted netlist, and the model
 is not built yet, so none is from the model. signoff/pending lists every row that is not
