@@ -8,8 +8,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 RTL := rtl/sequencer.sv
 COSIM := build/rtl/sequencer_cosim.vvp
+RESET_TEST := build/rtl/sequencer_reset.vvp
 
-.PHONY: all netlists rtl test clean crossed clockstop layout
+.PHONY: all netlists rtl test clean crossed clockstop layout reset-test
 
 all: netlists rtl
 	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
@@ -23,12 +24,20 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(RESET_TEST)
 
 # the wrapper comes first, so its timescale also covers the sequencer
 $(COSIM): benches/sequencer_cosim.sv $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
+
+# the RTL comes first here, because the testbench casts to the states of its package
+$(RESET_TEST): $(RTL) benches/sequencer_reset.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s sequencer_reset $^
+
+reset-test: $(RESET_TEST)
+	vvp -n $<
 
 clean:
 	rm -rf build

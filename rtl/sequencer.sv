@@ -1,4 +1,33 @@
-module sequencer #(
+package sequencer_states;
+
+    typedef enum logic [1:0] {
+        RELEASING,
+        STOPPED,
+        RECHARGING,
+        RUNNING
+    } mode_t;
+
+    typedef enum logic [2:0] {
+        P_OPEN,
+        P_DISCHARGE,
+        P_RELEASED,
+        P_GAP_TO_SELECT,
+        P_STEP,
+        P_HOLD
+    } positive_t;
+
+    typedef enum logic [2:0] {
+        N_OPEN,
+        N_GROUND,
+        N_GAP_TO_NEGATIVE,
+        N_NEGATIVE
+    } negative_t;
+
+endpackage
+
+module sequencer
+    import sequencer_states::*;
+#(
     parameter logic [7:0] DWELL_MIN = 8'd16,
     // a release from tap_p3 to under 0.3 V took 18 cycles at tt on the limiter
     // bench; 32 leaves room for the slow corners
@@ -29,13 +58,6 @@ module sequencer #(
     output logic       negative_on_a,
     output logic       negative_on_b
 );
-
-    typedef enum logic [1:0] {
-        RELEASING,
-        STOPPED,
-        RECHARGING,
-        RUNNING
-    } mode_t;
 
     mode_t      mode;
     logic       reset_caught;
@@ -213,7 +235,9 @@ module word_synchroniser (
 
 endmodule
 
-module pair_control #(
+module pair_control
+    import sequencer_states::*;
+#(
     parameter logic [5:0] GROUND_WAIT = 6'd32
 ) (
     input  logic       clock,
@@ -231,22 +255,6 @@ module pair_control #(
     output logic       negative_done,
     output logic       released
 );
-
-    typedef enum logic [2:0] {
-        P_OPEN,
-        P_DISCHARGE,
-        P_RELEASED,
-        P_GAP_TO_SELECT,
-        P_STEP,
-        P_HOLD
-    } positive_t;
-
-    typedef enum logic [2:0] {
-        N_OPEN,
-        N_GROUND,
-        N_GAP_TO_NEGATIVE,
-        N_NEGATIVE
-    } negative_t;
 
     positive_t  positive_state;
     negative_t  negative_state;

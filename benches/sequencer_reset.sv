@@ -1,0 +1,281 @@
+`timescale 1us / 1ns
+
+// Reset testbench of the sequencer in Icarus.
+//
+// From X: every flop starts unknown, reset is held for 3 cycles, then the pairs are
+// driven to tap_p3 and tap_n2 and released again. Every output bit that is unknown
+// at a cycle from the first clock edge in reset on counts in unknown_outputs.
+//
+// From random power-up states: for each seed every flop is given a random two-state
+// value, reset is held for 3 cycles, then 150 cycles run with enable low (odd seeds)
+// or with enable high, both targets 2 and both negatives 1 (even seeds). A seed fails
+// if, after the first clock edge in reset, a select or negative switch is still
+// closed or run is low, if release meets a select or ground meets negative without a
+// whole empty cycle between them, if a select is not a thermometer code, or if the
+// documented end state is not reached.
+module sequencer_reset
+    import sequencer_states::*;
+;
+
+    localparam int PERIOD = 10;
+    localparam int RESET_CYCLES = 3;
+    localparam int RUN_CYCLES = 150;
+    localparam int SEEDS = 40;
+
+    logic       clock;
+    logic       reset_n;
+    logic       enable;
+    logic [1:0] target_a, target_b;
+    logic       negative_a, negative_b;
+    logic [7:0] dwell, release_time;
+
+    logic       run;
+    logic [3:1] select_a, select_b;
+    logic       release_a, release_b, ground_a, ground_b;
+    logic       negative_on_a, negative_on_b;
+
+    sequencer dut (
+        .clock        (clock),
+        .reset_n      (reset_n),
+        .enable       (enable),
+        .target_a     (target_a),
+        .target_b     (target_b),
+        .negative_a   (negative_a),
+        .negative_b   (negative_b),
+        .dwell        (dwell),
+        .release_time (release_time),
+        .run          (run),
+        .select_a     (select_a),
+        .select_b     (select_b),
+        .release_a    (release_a),
+        .release_b    (release_b),
+        .ground_a     (ground_a),
+        .ground_b     (ground_b),
+        .negative_on_a(negative_on_a),
+        .negative_on_b(negative_on_b)
+    );
+
+    wire [12:0] outputs = {run, select_a, release_a, ground_a, negative_on_a,
+                           select_b, release_b, ground_b, negative_on_b};
+
+    integer random_state;
+    integer unknown_outputs;
+    integer not_open, overlaps, end_misses, failed_seeds;
+    logic   seed_failed;
+
+    // previous cycle's outputs, for the empty-cycle checks
+    logic [3:1] last_select_a, last_select_b;
+    logic       last_release_a, last_release_b, last_ground_a, last_ground_b;
+    logic       last_negative_a, last_negative_b;
+
+    task automatic cycle;
+        #(PERIOD / 2) clock = 1'b1;
+        #(PERIOD / 2) clock = 1'b0;
+    endtask
+
+    function automatic logic thermometer(input logic [3:1] select);
+        return select == 3'b000 || select == 3'b001 || select == 3'b011 || select == 3'b111;
+    endfunction
+
+    function automatic logic [31:0] draw();
+        return $random(random_state);
+    endfunction
+
+    // Force and release leave each flop at the drawn value until its next clock edge,
+    // as a flop powers up.
+    logic [31:0] value;
+
+    task power_up;
+        value = draw(); force dut.mode = mode_t'(value[1:0]); release dut.mode;
+        value = draw(); force dut.reset_caught = value[0]; release dut.reset_caught;
+        value = draw(); force dut.reset_sampled = value[0]; release dut.reset_sampled;
+        value = draw(); force dut.run = value[0]; release dut.run;
+        value = draw(); force dut.run_age = value[7:0]; release dut.run_age;
+
+        value = draw(); force dut.sync_enable.meta = value[0]; release dut.sync_enable.meta;
+        value = draw(); force dut.sync_enable.out = value[0]; release dut.sync_enable.out;
+        value = draw(); force dut.sync_negative_a.meta = value[0]; release dut.sync_negative_a.meta;
+        value = draw(); force dut.sync_negative_a.out = value[0]; release dut.sync_negative_a.out;
+        value = draw(); force dut.sync_negative_b.meta = value[0]; release dut.sync_negative_b.meta;
+        value = draw(); force dut.sync_negative_b.out = value[0]; release dut.sync_negative_b.out;
+        value = draw(); force dut.sync_target_a.sync.meta = value[1:0]; release dut.sync_target_a.sync.meta;
+        value = draw(); force dut.sync_target_a.sync.out = value[1:0]; release dut.sync_target_a.sync.out;
+        value = draw(); force dut.sync_target_a.previous = value[1:0]; release dut.sync_target_a.previous;
+        value = draw(); force dut.sync_target_a.out = value[1:0]; release dut.sync_target_a.out;
+        value = draw(); force dut.sync_target_b.sync.meta = value[1:0]; release dut.sync_target_b.sync.meta;
+        value = draw(); force dut.sync_target_b.sync.out = value[1:0]; release dut.sync_target_b.sync.out;
+        value = draw(); force dut.sync_target_b.previous = value[1:0]; release dut.sync_target_b.previous;
+        value = draw(); force dut.sync_target_b.out = value[1:0]; release dut.sync_target_b.out;
+
+        value = draw(); force dut.pair_a.positive_state = positive_t'(value[2:0]); release dut.pair_a.positive_state;
+        value = draw(); force dut.pair_a.negative_state = negative_t'(value[2:0]); release dut.pair_a.negative_state;
+        value = draw(); force dut.pair_a.tap = value[1:0]; release dut.pair_a.tap;
+        value = draw(); force dut.pair_a.count = value[7:0]; release dut.pair_a.count;
+        value = draw(); force dut.pair_a.negative_age = value[5:0]; release dut.pair_a.negative_age;
+        value = draw(); force dut.pair_a.select = value[2:0]; release dut.pair_a.select;
+        value = draw(); force dut.pair_a.release_on = value[0]; release dut.pair_a.release_on;
+        value = draw(); force dut.pair_a.ground = value[0]; release dut.pair_a.ground;
+        value = draw(); force dut.pair_a.negative_on = value[0]; release dut.pair_a.negative_on;
+
+        value = draw(); force dut.pair_b.positive_state = positive_t'(value[2:0]); release dut.pair_b.positive_state;
+        value = draw(); force dut.pair_b.negative_state = negative_t'(value[2:0]); release dut.pair_b.negative_state;
+        value = draw(); force dut.pair_b.tap = value[1:0]; release dut.pair_b.tap;
+        value = draw(); force dut.pair_b.count = value[7:0]; release dut.pair_b.count;
+        value = draw(); force dut.pair_b.negative_age = value[5:0]; release dut.pair_b.negative_age;
+        value = draw(); force dut.pair_b.select = value[2:0]; release dut.pair_b.select;
+        value = draw(); force dut.pair_b.release_on = value[0]; release dut.pair_b.release_on;
+        value = draw(); force dut.pair_b.ground = value[0]; release dut.pair_b.ground;
+        value = draw(); force dut.pair_b.negative_on = value[0]; release dut.pair_b.negative_on;
+    endtask
+
+    task automatic remember;
+        last_select_a   = select_a;
+        last_select_b   = select_b;
+        last_release_a  = release_a;
+        last_release_b  = release_b;
+        last_ground_a   = ground_a;
+        last_ground_b   = ground_b;
+        last_negative_a = negative_on_a;
+        last_negative_b = negative_on_b;
+    endtask
+
+    // one check a cycle, after the edge
+    task automatic check_switches(input integer seed, input integer edge_number);
+        logic bad;
+        bad = !thermometer(select_a) || !thermometer(select_b)
+            || (release_a && (select_a != 3'b000 || last_select_a != 3'b000))
+            || (release_b && (select_b != 3'b000 || last_select_b != 3'b000))
+            || (select_a != 3'b000 && last_release_a)
+            || (select_b != 3'b000 && last_release_b)
+            || (ground_a && (negative_on_a || last_negative_a))
+            || (ground_b && (negative_on_b || last_negative_b))
+            || (negative_on_a && last_ground_a)
+            || (negative_on_b && last_ground_b);
+        if (bad && !seed_failed) begin
+            $display("seed %0d: break-before-make or select code broken at edge %0d (select_a %b release_a %b ground_a %b negative_on_a %b, select_b %b release_b %b ground_b %b negative_on_b %b)",
+                     seed, edge_number, select_a, release_a, ground_a, negative_on_a,
+                     select_b, release_b, ground_b, negative_on_b);
+            overlaps = overlaps + 1;
+            seed_failed = 1'b1;
+        end
+        remember();
+    endtask
+
+    task automatic from_random(input integer seed);
+        logic enable_high;
+        logic open_ok, end_ok;
+
+        enable_high = (seed % 2) == 0;
+        enable      = enable_high;
+        target_a    = enable_high ? 2'd2 : 2'd0;
+        target_b    = enable_high ? 2'd2 : 2'd0;
+        negative_a  = enable_high;
+        negative_b  = enable_high;
+        seed_failed = 1'b0;
+
+        clock   = 1'b0;
+        reset_n = 1'b1;
+        random_state = seed;
+        power_up();
+        remember();
+        #1 reset_n = 1'b0;
+
+        cycle();
+        open_ok = select_a == 3'b000 && select_b == 3'b000 && !negative_on_a && !negative_on_b
+                  && run === 1'b1;
+        if (!open_ok) begin
+            $display("seed %0d: after the first edge in reset run %b select_a %b select_b %b negative_on_a %b negative_on_b %b",
+                     seed, run, select_a, select_b, negative_on_a, negative_on_b);
+            not_open = not_open + 1;
+            seed_failed = 1'b1;
+        end
+        check_switches(seed, 1);
+
+        for (int edge_number = 2; edge_number <= RESET_CYCLES; edge_number++) begin
+            cycle();
+            check_switches(seed, edge_number);
+        end
+        reset_n = 1'b1;
+        for (int edge_number = 1; edge_number <= RUN_CYCLES; edge_number++) begin
+            cycle();
+            check_switches(seed, RESET_CYCLES + edge_number);
+        end
+
+        if (enable_high)
+            end_ok = run && select_a == 3'b011 && select_b == 3'b011 && !release_a && !release_b
+                     && !ground_a && !ground_b && negative_on_a && negative_on_b;
+        else
+            end_ok = !run && select_a == 3'b000 && select_b == 3'b000 && !release_a && !release_b
+                     && ground_a && ground_b && !negative_on_a && !negative_on_b;
+        if (end_ok !== 1'b1) begin
+            $display("seed %0d: end state with enable %b is run %b select_a %b release_a %b ground_a %b negative_on_a %b, select_b %b release_b %b ground_b %b negative_on_b %b",
+                     seed, enable, run, select_a, release_a, ground_a, negative_on_a,
+                     select_b, release_b, ground_b, negative_on_b);
+            end_misses = end_misses + 1;
+            seed_failed = 1'b1;
+        end
+        if (seed_failed) failed_seeds = failed_seeds + 1;
+    endtask
+
+    task automatic count_unknown;
+        for (int bit_number = 0; bit_number < 13; bit_number++)
+            if (outputs[bit_number] !== 1'b0 && outputs[bit_number] !== 1'b1)
+                unknown_outputs = unknown_outputs + 1;
+    endtask
+
+    task automatic from_x;
+        dwell        = 8'd16;
+        release_time = 8'd32;
+        enable       = 1'b0;
+        target_a     = 2'd0;
+        target_b     = 2'd0;
+        negative_a   = 1'b0;
+        negative_b   = 1'b0;
+        clock        = 1'b0;
+        #1 reset_n = 1'b0;
+        for (int edge_number = 0; edge_number < RESET_CYCLES; edge_number++) begin
+            cycle();
+            count_unknown();
+        end
+
+        reset_n    = 1'b1;
+        enable     = 1'b1;
+        target_a   = 2'd3;
+        target_b   = 2'd3;
+        negative_a = 1'b1;
+        negative_b = 1'b1;
+        repeat (RUN_CYCLES) begin
+            cycle();
+            count_unknown();
+        end
+
+        enable = 1'b0;
+        repeat (RUN_CYCLES) begin
+            cycle();
+            count_unknown();
+        end
+    endtask
+
+    initial begin
+        unknown_outputs = 0;
+        not_open        = 0;
+        overlaps        = 0;
+        end_misses      = 0;
+        failed_seeds    = 0;
+
+        from_x();
+
+        dwell        = 8'd16;
+        release_time = 8'd32;
+        for (int seed = 1; seed <= SEEDS; seed++) from_random(seed);
+
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("powerup_seeds = %0d", SEEDS);
+        $display("powerup_not_open = %0d", not_open);
+        $display("powerup_overlaps = %0d", overlaps);
+        $display("powerup_end_misses = %0d", end_misses);
+        $display("powerup_failures = %0d", failed_seeds);
+        $finish;
+    end
+
+endmodule
