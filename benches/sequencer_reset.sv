@@ -1,21 +1,11 @@
 `timescale 1us / 1ns
 
-// Reset testbench of the sequencer in Icarus.
-//
-// From X: every flop starts unknown, reset is held for 3 cycles, then the pairs are
-// driven to tap_p3 and tap_n2 and released again. Every output bit that is unknown
-// at a cycle from the first clock edge in reset on counts in unknown_outputs.
-//
-// From random power-up states: for each seed every flop is given a random two-state
-// value, reset is held for 3 cycles, then 150 cycles run with enable low (odd seeds)
-// or with enable high, both targets 2 and both negatives 1 (even seeds). A seed fails
-// if, after the first clock edge in reset, a select or negative switch is still
-// closed or run is low, if release meets a select or ground meets negative without a
-// whole empty cycle between them, if a select is not a thermometer code, or if the
-// documented end state is not reached.
-module sequencer_reset
+// Every output must be known from the first clock edge in reset when the flops start
+// at X. From random two-state power-ups (fixed seeds) reset must open every select and
+// negative switch at its first edge, keep break-before-make, and reach the end state.
+module sequencer_reset;
+
     import sequencer_states::*;
-;
 
     localparam int PERIOD = 10;
     localparam int RESET_CYCLES = 3;
@@ -61,7 +51,7 @@ module sequencer_reset
     integer random_state;
     integer unknown_outputs;
     integer not_open, overlaps, end_misses, failed_seeds;
-    logic   seed_failed;
+    logic   seed_failed, seed_overlapped;
 
     // previous cycle's outputs, for the empty-cycle checks
     logic [3:1] last_select_a, last_select_b;
@@ -81,51 +71,42 @@ module sequencer_reset
         return $random(random_state);
     endfunction
 
-    // Force and release leave each flop at the drawn value until its next clock edge,
-    // as a flop powers up.
+    // every flop of the sequencer at a drawn value, as it may power up
     logic [31:0] value;
 
+    `define DRAW_SYNCHRONISER(name, width) \
+        value = draw(); name.meta = value[width-1:0]; \
+        value = draw(); name.out = value[width-1:0];
+
+    `define DRAW_WORD(name) \
+        `DRAW_SYNCHRONISER(name.sync, 2) \
+        value = draw(); name.previous = value[1:0]; \
+        value = draw(); name.out = value[1:0];
+
+    `define DRAW_PAIR(name) \
+        value = draw(); name.positive_state = positive_t'(value[2:0]); \
+        value = draw(); name.negative_state = negative_t'(value[2:0]); \
+        value = draw(); name.tap = value[1:0]; \
+        value = draw(); name.count = value[7:0]; \
+        value = draw(); name.negative_age = value[5:0]; \
+        value = draw(); name.select = value[2:0]; \
+        value = draw(); name.release_on = value[0]; \
+        value = draw(); name.ground = value[0]; \
+        value = draw(); name.negative_on = value[0];
+
     task power_up;
-        value = draw(); force dut.mode = mode_t'(value[1:0]); release dut.mode;
-        value = draw(); force dut.reset_caught = value[0]; release dut.reset_caught;
-        value = draw(); force dut.reset_sampled = value[0]; release dut.reset_sampled;
-        value = draw(); force dut.run = value[0]; release dut.run;
-        value = draw(); force dut.run_age = value[7:0]; release dut.run_age;
-
-        value = draw(); force dut.sync_enable.meta = value[0]; release dut.sync_enable.meta;
-        value = draw(); force dut.sync_enable.out = value[0]; release dut.sync_enable.out;
-        value = draw(); force dut.sync_negative_a.meta = value[0]; release dut.sync_negative_a.meta;
-        value = draw(); force dut.sync_negative_a.out = value[0]; release dut.sync_negative_a.out;
-        value = draw(); force dut.sync_negative_b.meta = value[0]; release dut.sync_negative_b.meta;
-        value = draw(); force dut.sync_negative_b.out = value[0]; release dut.sync_negative_b.out;
-        value = draw(); force dut.sync_target_a.sync.meta = value[1:0]; release dut.sync_target_a.sync.meta;
-        value = draw(); force dut.sync_target_a.sync.out = value[1:0]; release dut.sync_target_a.sync.out;
-        value = draw(); force dut.sync_target_a.previous = value[1:0]; release dut.sync_target_a.previous;
-        value = draw(); force dut.sync_target_a.out = value[1:0]; release dut.sync_target_a.out;
-        value = draw(); force dut.sync_target_b.sync.meta = value[1:0]; release dut.sync_target_b.sync.meta;
-        value = draw(); force dut.sync_target_b.sync.out = value[1:0]; release dut.sync_target_b.sync.out;
-        value = draw(); force dut.sync_target_b.previous = value[1:0]; release dut.sync_target_b.previous;
-        value = draw(); force dut.sync_target_b.out = value[1:0]; release dut.sync_target_b.out;
-
-        value = draw(); force dut.pair_a.positive_state = positive_t'(value[2:0]); release dut.pair_a.positive_state;
-        value = draw(); force dut.pair_a.negative_state = negative_t'(value[2:0]); release dut.pair_a.negative_state;
-        value = draw(); force dut.pair_a.tap = value[1:0]; release dut.pair_a.tap;
-        value = draw(); force dut.pair_a.count = value[7:0]; release dut.pair_a.count;
-        value = draw(); force dut.pair_a.negative_age = value[5:0]; release dut.pair_a.negative_age;
-        value = draw(); force dut.pair_a.select = value[2:0]; release dut.pair_a.select;
-        value = draw(); force dut.pair_a.release_on = value[0]; release dut.pair_a.release_on;
-        value = draw(); force dut.pair_a.ground = value[0]; release dut.pair_a.ground;
-        value = draw(); force dut.pair_a.negative_on = value[0]; release dut.pair_a.negative_on;
-
-        value = draw(); force dut.pair_b.positive_state = positive_t'(value[2:0]); release dut.pair_b.positive_state;
-        value = draw(); force dut.pair_b.negative_state = negative_t'(value[2:0]); release dut.pair_b.negative_state;
-        value = draw(); force dut.pair_b.tap = value[1:0]; release dut.pair_b.tap;
-        value = draw(); force dut.pair_b.count = value[7:0]; release dut.pair_b.count;
-        value = draw(); force dut.pair_b.negative_age = value[5:0]; release dut.pair_b.negative_age;
-        value = draw(); force dut.pair_b.select = value[2:0]; release dut.pair_b.select;
-        value = draw(); force dut.pair_b.release_on = value[0]; release dut.pair_b.release_on;
-        value = draw(); force dut.pair_b.ground = value[0]; release dut.pair_b.ground;
-        value = draw(); force dut.pair_b.negative_on = value[0]; release dut.pair_b.negative_on;
+        value = draw(); dut.mode = mode_t'(value[1:0]);
+        value = draw(); dut.reset_caught = value[0];
+        value = draw(); dut.reset_sampled = value[0];
+        value = draw(); dut.run = value[0];
+        value = draw(); dut.run_age = value[7:0];
+        `DRAW_SYNCHRONISER(dut.sync_enable, 1)
+        `DRAW_SYNCHRONISER(dut.sync_negative_a, 1)
+        `DRAW_SYNCHRONISER(dut.sync_negative_b, 1)
+        `DRAW_WORD(dut.sync_target_a)
+        `DRAW_WORD(dut.sync_target_b)
+        `DRAW_PAIR(dut.pair_a)
+        `DRAW_PAIR(dut.pair_b)
     endtask
 
     task automatic remember;
@@ -151,14 +132,24 @@ module sequencer_reset
             || (ground_b && (negative_on_b || last_negative_b))
             || (negative_on_a && last_ground_a)
             || (negative_on_b && last_ground_b);
-        if (bad && !seed_failed) begin
+        if (bad && !seed_overlapped) begin
             $display("seed %0d: break-before-make or select code broken at edge %0d (select_a %b release_a %b ground_a %b negative_on_a %b, select_b %b release_b %b ground_b %b negative_on_b %b)",
                      seed, edge_number, select_a, release_a, ground_a, negative_on_a,
                      select_b, release_b, ground_b, negative_on_b);
             overlaps = overlaps + 1;
+            seed_overlapped = 1'b1;
             seed_failed = 1'b1;
         end
         remember();
+    endtask
+
+    // the same request to both pairs
+    task automatic ask(input logic enable_level, input logic [1:0] target, input logic negative);
+        enable     = enable_level;
+        target_a   = target;
+        target_b   = target;
+        negative_a = negative;
+        negative_b = negative;
     endtask
 
     task automatic from_random(input integer seed);
@@ -166,12 +157,9 @@ module sequencer_reset
         logic open_ok, end_ok;
 
         enable_high = (seed % 2) == 0;
-        enable      = enable_high;
-        target_a    = enable_high ? 2'd2 : 2'd0;
-        target_b    = enable_high ? 2'd2 : 2'd0;
-        negative_a  = enable_high;
-        negative_b  = enable_high;
+        ask(enable_high, enable_high ? 2'd2 : 2'd0, enable_high);
         seed_failed = 1'b0;
+        seed_overlapped = 1'b0;
 
         clock   = 1'b0;
         reset_n = 1'b1;
@@ -226,30 +214,22 @@ module sequencer_reset
     task automatic from_x;
         dwell        = 8'd16;
         release_time = 8'd32;
-        enable       = 1'b0;
-        target_a     = 2'd0;
-        target_b     = 2'd0;
-        negative_a   = 1'b0;
-        negative_b   = 1'b0;
-        clock        = 1'b0;
+        ask(1'b0, 2'd0, 1'b0);
+        clock = 1'b0;
         #1 reset_n = 1'b0;
         for (int edge_number = 0; edge_number < RESET_CYCLES; edge_number++) begin
             cycle();
             count_unknown();
         end
 
-        reset_n    = 1'b1;
-        enable     = 1'b1;
-        target_a   = 2'd3;
-        target_b   = 2'd3;
-        negative_a = 1'b1;
-        negative_b = 1'b1;
+        reset_n = 1'b1;
+        ask(1'b1, 2'd3, 1'b1);
         repeat (RUN_CYCLES) begin
             cycle();
             count_unknown();
         end
 
-        enable = 1'b0;
+        ask(1'b0, 2'd3, 1'b1);
         repeat (RUN_CYCLES) begin
             cycle();
             count_unknown();

@@ -6,12 +6,12 @@ stress_reset: both pairs held, then reset held for 60 ms with the clock running,
 
 * Both pairs ramp at the shortest dwell from power-up and hold at tap_p3 from 14.5 ms.
 * Reset is held from 18.65 ms to 78.65 ms: the sequencer opens every switch, grounds
-* and releases both pairs with the clock running, and stops the pump by 25.8 ms. The
-* run ends after the restart.
-* The clock runs at 2 kHz, the latch frequency, while the pump is stopped, because
-* each clock edge costs about 45 timepoints even then. The three pulse trains follow
-* each other in series with no overlap, and each ends after its last pulse, so it
-* places no breakpoints later on.
+* and releases both pairs, and keeps the pump running while reset is held. The run
+* ends after both pairs have stepped up again.
+* The clock drops to 2 kHz, the latch frequency, for most of the reset, because each
+* clock edge costs about 45 timepoints. The three pulse trains follow each other in
+* series with no overlap, and each ends after its last pulse, so it places no
+* breakpoints later on.
 vclock_fast clock_source clock_slow pulse(0 {vddl} 100u 20n 20n 100u 200u 130)
 vclock_slow clock_slow clock_restart pulse(0 {vddl} 26.25m 20n 20n 250u 500u 104)
 vclock_restart clock_restart 0 pulse(0 {vddl} 78.1m 20n 20n 100u 200u)

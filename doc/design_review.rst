@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by hand calculation from the
 kit's model cards, and again later from the plan and the specification alone.
 Each row is a failing case that the review showed, with its fix and the bench,
 row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
-from the second, and rows 14 to 27 from the review of the first cut, which read
-its netlists, benches, stress script and sequencer and ran them at tt.
+from the second, rows 14 to 27 from the review of the first cut, which read
+its netlists, benches, stress script and sequencer and ran them at tt, and row 28
+from a later reading of the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,7 @@ its netlists, benches, stress script and sequencer and ran them at tt.
      - Reset opens every electrode switch. On leaving reset the sequencer raises
        run and completes a clocked release of both pairs before any select or
        stop, whatever enable is.
-     - wake (reset path), sequencer and reset benches (not built yet)
+     - wake (reset path), reset, sequencer bench (not built yet)
    * - 13
      - release_time had no minimum, so a step down could leave the electrode above
        its new target, and a value of 0 removed nothing.
@@ -148,11 +149,12 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        taps decay under them for as long as reset is held.
      - high
      - Reset is caught at once and sampled on the clock. It opens every switch,
-       grounds and releases both pairs with the clock running after an empty
-       cycle, and only then lowers run. A pulse of any width runs the whole
-       sequence, and every output is known from the first clock edge in reset.
+       then grounds and releases both pairs with the clock running after an empty
+       cycle, and the clock runs for as long as reset is held. A pulse of any
+       width runs the whole sequence, and every output is known from the first
+       clock edge in reset.
      - stress_reset (reset held 60 ms in a hold), stress (one-cycle reset pulse in
-       a ramp)
+       a ramp), reset
    * - 17
      - A withdrawn request still closes a switch for one cycle, because the gap
        states set the switch whatever the request has become.
@@ -243,3 +245,10 @@ its netlists, benches, stress script and sequencer and ran them at tt.
        needs a switch across each blocking element with a gate drive referenced to
        its own terminals, which is left for the stretch row.
      - muxp_targets (block bench, every locked corner)
+   * - 28
+     - Reset forced only its own flop, so a power-up state could keep a select
+       with release, or ground with negative, or stall the macro for good.
+     - high
+     - While reset is caught every state moves toward the release, and a switch
+       closes only after the one it excludes has been open a whole cycle.
+     - reset (40 random power-ups)

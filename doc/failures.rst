@@ -705,3 +705,29 @@ pullb couple 1.68 fF, and pullb falling 6 V in about a nanosecond takes pull to
 benches took about 60 % longer on the extracted cores and their time-outs had to grow.
 The planted fault s1_gate_electrode_side patches the schematic only, so it no longer
 reaches a negpeak run on the extracted muxn_core.
+
+Sequencer power-up states
+-------------------------
+
+Reset set only the flop that catches it. Every other flop of the sequencer kept the
+value it powered up with, and a start from X in Icarus passed only because each
+unknown state took a default branch. The reset testbench gave every flop a random
+value for 40 fixed seeds, held reset for 3 cycles and ran 150 more: 27 seeds still
+had a select or negative switch closed after the first edge in reset, 28 broke the
+empty cycle between release and select or between ground and negative, and 24 never
+reached the end state (32 seeds in all). A pair could sit in a step with tap 0, where neither a higher
+nor a lower target moves it, so the mode stayed releasing for good, and the mode could
+power up stopped with its outputs as they came up, which enable low never clears.
+
+The pairs now follow their targets only while reset is not caught. Each state drives
+the outputs that belong to it, a step whose select does not match its tap opens, and
+a switch closes only at an edge before which the switch it excludes has been open for
+the whole cycle. The stopped mode goes back to releasing under reset or when a pair
+is not released. The clock now runs for as long as reset is held: a stop reached
+inside reset is a state that flops could also power up in, and from it the first edge
+in reset could not raise run. All 40 seeds now pass, and 3000 seeds with resets of 1,
+3 and 60 cycles passed once outside CI. Replayed in Icarus with the
+stimuli of wake, actuate, stress and stress_reset, the old and new RTL gave the same
+outputs in wake and actuate. In stress and stress_reset the selects now open one cycle
+earlier in a reset, as documented, and in stress_reset the pump keeps running through
+the held reset.

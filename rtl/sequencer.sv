@@ -95,7 +95,9 @@ module sequencer
 
     // A reset pulse of any width is caught here and acknowledged only once the mode
     // has left the pump paths, so the whole release runs even after a short pulse.
-    // Nothing else is forced by reset_n.
+    // The flops power up at any value, so while reset is caught every state moves
+    // toward the release, and no switch closes unless the one it excludes has been
+    // open for the whole cycle before.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) reset_caught <= 1'b1;
         else if (reset_sampled && (mode == RELEASING || mode == STOPPED)) reset_caught <= 1'b0;
@@ -104,18 +106,20 @@ module sequencer
     always_ff @(posedge clock) reset_sampled <= reset_n;
 
     // pairs follow their targets only while running
-    assign follow = (mode == RUNNING);
+    assign follow = (mode == RUNNING) && !reset_caught;
 
     // ground closes only once tap_n1 has recovered from both pairs' last negative switch
     assign ground_allowed = negative_done_a && negative_done_b;
 
-    // run and the release of both pairs
+    // Run and the release of both pairs. The clock keeps running while reset is held,
+    // because a stop inside reset could not be told from a flop that powered up
+    // stopped.
     always_ff @(posedge clock) begin
         case (mode)
             RELEASING: begin
                 run <= 1'b1;
-                if (released_a && released_b) begin
-                    if (!enable_sync || reset_caught) begin
+                if (released_a && released_b && !reset_caught) begin
+                    if (!enable_sync) begin
                         mode <= STOPPED;
                         run  <= 1'b0;
                     end else if (run_age >= RECHARGE_CYCLES) begin
@@ -126,7 +130,10 @@ module sequencer
                 end
             end
             STOPPED: begin
-                if (enable_sync && !reset_caught) begin
+                if (reset_caught || !(released_a && released_b)) begin
+                    mode <= RELEASING;
+                    run  <= 1'b1;
+                end else if (enable_sync) begin
                     mode <= RECHARGING;
                     run  <= 1'b1;
                 end else begin
@@ -274,6 +281,10 @@ module pair_control
                             (negative_state == N_NEGATIVE && negative_age >= 6'd2);
     assign want_select    = (wanted_tap != 2'd0) && negative_ready;
 
+    function automatic logic [3:1] thermometer(input logic [1:0] level);
+        return (3'b001 << level) - 3'b001;
+    endfunction
+
     assign negative_done = (negative_age >= GROUND_WAIT);
     assign released      = (positive_state == P_RELEASED) && (negative_state == N_GROUND);
 
@@ -284,7 +295,7 @@ module pair_control
         case (positive_state)
             P_OPEN: begin
                 select <= 3'b000;
-                if (clock_running) begin
+                if (clock_running && select == 3'b000) begin
                     positive_state <= P_DISCHARGE;
                     release_on     <= 1'b1;
                     count          <= 8'd1;
@@ -294,32 +305,45 @@ module pair_control
             end
 
             P_DISCHARGE: begin
-                if (count >= release_cycles) begin
+                select <= 3'b000;
+                if (select != 3'b000) begin
+                    positive_state <= P_OPEN;
+                    release_on     <= 1'b0;
+                end else if (count >= release_cycles) begin
                     positive_state <= P_RELEASED;
                     release_on     <= 1'b0;
                 end else begin
-                    count <= count + 8'd1;
+                    release_on <= 1'b1;
+                    count      <= count + 8'd1;
                 end
             end
 
             P_RELEASED: begin
+                select     <= 3'b000;
+                release_on <= 1'b0;
                 if (want_select) positive_state <= P_GAP_TO_SELECT;
             end
 
             // a request withdrawn during the gap closes nothing
             P_GAP_TO_SELECT: begin
-                if (want_select) begin
+                release_on <= 1'b0;
+                if (!want_select) begin
+                    positive_state <= P_RELEASED;
+                    select         <= 3'b000;
+                end else if (release_on || select != 3'b000) begin
+                    select <= 3'b000;
+                end else begin
                     positive_state <= P_STEP;
                     tap            <= 2'd1;
                     select         <= 3'b001;
                     count          <= 8'd1;
-                end else begin
-                    positive_state <= P_RELEASED;
                 end
             end
 
+            // a select that does not match its tap opens, as after a power-up
             P_STEP, P_HOLD: begin
-                if (wanted_tap < tap) begin
+                release_on <= 1'b0;
+                if (wanted_tap < tap || tap == 2'd0 || release_on || select != thermometer(tap)) begin
                     positive_state <= P_OPEN;
                     select         <= 3'b000;
                     tap            <= 2'd0;
@@ -351,7 +375,7 @@ module pair_control
         case (negative_state)
             N_OPEN: begin
                 negative_on <= 1'b0;
-                if (clock_running && ground_allowed) begin
+                if (clock_running && ground_allowed && !negative_on) begin
                     negative_state <= N_GROUND;
                     ground         <= 1'b1;
                 end else begin
@@ -360,26 +384,39 @@ module pair_control
             end
 
             N_GROUND: begin
-                if (wanted_negative) begin
+                negative_on <= 1'b0;
+                if (negative_on) begin
+                    negative_state <= N_OPEN;
+                    ground         <= 1'b0;
+                end else if (wanted_negative) begin
                     negative_state <= N_GAP_TO_NEGATIVE;
                     ground         <= 1'b0;
+                end else begin
+                    ground <= 1'b1;
                 end
             end
 
             // a request withdrawn during the gap closes nothing
             N_GAP_TO_NEGATIVE: begin
-                if (wanted_negative) begin
+                ground <= 1'b0;
+                if (!wanted_negative) begin
+                    negative_state <= N_OPEN;
+                    negative_on    <= 1'b0;
+                end else if (ground || negative_on) begin
+                    negative_on <= 1'b0;
+                end else begin
                     negative_state <= N_NEGATIVE;
                     negative_on    <= 1'b1;
-                end else begin
-                    negative_state <= N_OPEN;
                 end
             end
 
             N_NEGATIVE: begin
-                if (!wanted_negative) begin
+                ground <= 1'b0;
+                if (!wanted_negative || ground) begin
                     negative_state <= N_OPEN;
                     negative_on    <= 1'b0;
+                end else begin
+                    negative_on <= 1'b1;
                 end
             end
 

@@ -34,13 +34,14 @@ The figures below are on the schematic at the five locked corners, with junction
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. Most come from one whole run of `.ci/run` in a fresh clone (8
 cores, empty HOME, SIGNOFF OPEN for hvgm and SIGNOFF PASS for pair_core) on the
-circuits of this description. In that run the stress and held-reset benches still
-used device bypass, whose operating point was wrong at ss_hot, ff_cold and ff_hot
-(see doc/failures.rst), and the stress run at ss_cold and the wake run at ff_hot
-outlasted their time-outs while other simulations shared the machine. The stress and
-held-reset figures at those four corners come from single runs of the same benches
-without bypass (`signoff sim signoff/hvgm.toml BENCH --corner C`) on the same
-circuits. A rerun of wake at ff_hot with little other load did not finish within its
+circuits of this description, with the sequencer before its reset repair. The stress
+and held-reset figures come instead from single runs of those benches at every corner
+(`signoff sim signoff/hvgm.toml BENCH --corner C`) with the sequencer as it is now,
+which opens the selects one cycle earlier in a reset and keeps the pump running while
+reset is held. Replayed in Icarus, the stimuli of wake and actuate give the same
+sequencer outputs before and after that repair, and latch and negpeak have no
+sequencer. In the whole run the wake run at ff_hot outlasted its
+time-out while other simulations shared the machine. A rerun of wake at ff_hot with little other load did not finish within its
 35-minute time-out either, so that corner gives no start-up figure here (the run
 before the last repairs gave 21.3 ms). The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
@@ -59,7 +60,7 @@ met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.02 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
 | device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
 | device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | -0.44 | none | wake |
-| device ratings, held reset (V) | at least 0 | -0.38 | -0.44 | -0.50 | -0.37 | -0.60 | stress_reset |
+| device ratings, held reset (V) | at least 0 | -0.38 | -0.42 | -0.33 | -0.37 | -0.31 | stress_reset |
 
 A held differential is given only while every electrode still rises over the 2 ms
 window, so each is a lower bound. The disturbance is given only where pair b moves by
@@ -70,8 +71,8 @@ a ramps, over the limit. The wake run from zero stops with a timestep too small 
 ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen), so neither t90 nor
 its rating is measured there. The worst devices are the first-edge junctions of the
 pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos stage 1 at
-the first edges from zero and after a long reset), D2 of muxp at the step to select 3,
-the first edge of limiter cell 2, and D3 in the held-reset run at ss_cold. Two of the twelve mismatch samples at 3.135 V
+the first edges from zero), D2 of muxp at the step to select 3, the first edge of
+limiter cell 2, and D3 of muxp as the held-reset run starts its release at ss_cold. Two of the twelve mismatch samples at 3.135 V
 gave peaks of 0.06 uA, far below the others (0.86 to 0.87 uA), which was not looked
 into.
 
@@ -110,8 +111,9 @@ no other load, took 315 CPU-minutes with the same benches.
 | actuate | 29 ms at 5 kHz | 5 | 12.6 to 13.2 | 64.7 |
 | wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 20.7 (one stops early, one stopped at 25 min) | 61.2 |
 | stress | 50 ms at 5 kHz, Gear, every node saved | 5 | up to 24.1 (one stopped at 30 min) | 93.5 |
-| stress_reset | 85 ms, 2 kHz while the pump is stopped, Gear | 5 | up to 18.1 | 63.8 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear (single runs after the reset repair, eight at once) | 5 | 12.3 to 13.0 | 63.3 |
 | pair_negpeak | extracted pair_core, both supply ends | 10 | 0.9 to 2.0 | 16.5 |
+| reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.0 |
 | all | | | | 328 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
@@ -132,9 +134,8 @@ by 0.31 V and its Vgs margin by 0.10 V, and slower or resistor-fed plate edges r
 the timepoints by 5 to 30 % and lowered tap_p3. Gear integration costs about 15 % over
 trapezoidal steps in the rated benches, which it keeps free of single-timepoint
 spikes. negpeak's steps of at most 0.5 us read both peaks within 0.5 % of 0.2 us steps
-(higher) in 0.4 of the time, and the held-reset run clocks at 2 kHz once the pump has
-stopped, with pulse trains that end after their last pulse, which cut its timepoints
-by 17 %. The macro on the extracted cores takes about 60 % longer in the rated
+(higher) in 0.4 of the time, and the held-reset run clocks at 2 kHz for most of the
+reset, with pulse trains that end after their last pulse. The macro on the extracted cores takes about 60 % longer in the rated
 benches.
 
 ## Crossed corners
@@ -192,8 +193,8 @@ from 5 ms, after the bench's start has settled, until the stop. The first to do 
 D3 of each pair, whose n-well is tied to node3: node3 follows tap_p3 down while the
 electrode holds, and the electrode's drain junction passes 0.3 V of forward bias
 4.55 ms after the stop at ff_hot and 14.86 ms after it at ss_hot. The clock may
-therefore stop for at most 4 ms with a pair held. Enable low and reset release both
-pairs before they lower run. A stopped clock with both pairs released was not
+therefore stop for at most 4 ms with a pair held. Enable low releases both pairs
+before it lowers run, and reset keeps the clock running while it is held. A stopped clock with both pairs released was not
 simulated.
 
 ## Blocks
@@ -403,13 +404,25 @@ discharged electrode joins tap_n2. After run rises, no switch moves toward the p
 for 16 cycles, so the pump has recharged before the first negative switch and select.
 
 Reset is active low and sampled on the clock. A low level is caught by a flop at once,
-so even a pulse shorter than a clock period runs the whole sequence. From the first
-clock edge in reset every output is known: every select and negative switch opens and
-run rises, so the clock runs. After an empty cycle both pairs are released and
-grounded with the clock running, and only then is run lowered, while reset is still
-held. If reset has already been released by then and enable is high, the pump keeps
-running and the pairs follow their targets again. Enable low releases and grounds
-both pairs in the same way and then lowers run.
+so even a pulse shorter than a clock period runs the whole sequence. The other flops
+may power up at any value. From the first clock edge in reset every output is known:
+every select and negative switch opens and run rises, so the clock runs. After an
+empty cycle both pairs are released and grounded, and the clock keeps running for as
+long as reset is held, because a stop inside reset could not be told from flops that
+powered up stopped. Once reset is released, run is lowered if enable is low, and the
+pairs follow their targets again if it is high. Enable low releases and grounds both
+pairs in the same way and then lowers run. A switch closes only at a clock edge before
+which the switch that it excludes has been open for a whole cycle, so break-before-make
+holds from any power-up state too.
+
+The reset testbench (benches/sequencer_reset.sv, `make reset-test`) runs the RTL in
+Icarus. Started from X with reset held for 3 cycles, no output bit is unknown at any
+cycle from the first clock edge in reset on. Started from a random value in every flop
+for each of 40 fixed seeds, with reset held for 3 cycles and 150 cycles after it
+(enable low for odd seeds, and for even seeds enable high with both targets 2 and both
+negatives 1), every seed opens every select and negative switch at the first edge,
+keeps the empty cycles, and ends released, grounded and stopped, or at tap_p2 and
+tap_n2. The testbench names each flop, so a new flop must be added to its list.
 
 ## Sign-off and build
 
@@ -422,6 +435,7 @@ signoff/pending, which the test command prints.
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells, builds the sequencer for co-simulation, and runs the whole macro at typical through `signoff sim` (the latch bench), printing its figures |
+| `make reset-test` | the reset testbench of the sequencer in Icarus, which signoff runs as the reset bench |
 | `make test` | the layout, the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/ (hvgm.toml and pair_core.toml), and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
