@@ -428,8 +428,8 @@ module pair_control
         endcase
     end
 
-    // Cycles since this pair's negative switch closed. An unknown state counts as a
-    // switch just closed, so ground waits the whole recovery after power-up.
+    // Cycles since this pair's negative switch closed. An unused or unknown state
+    // counts as a switch just closed.
     always_ff @(posedge clock) begin
         case (negative_state)
             N_GAP_TO_NEGATIVE: begin

@@ -32,18 +32,12 @@ the g5v0d10v5 devices.
 
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
-taps and flying nodes. Most come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, SIGNOFF OPEN for hvgm and SIGNOFF PASS for pair_core) on the
-circuits of this description, with the sequencer before its reset repair. The stress
-and held-reset figures come instead from single runs of those benches at every corner
-(`signoff sim signoff/hvgm.toml BENCH --corner C`) with the sequencer as it is now,
-which opens the selects one cycle earlier in a reset and keeps the pump running while
-reset is held. Replayed in Icarus, the stimuli of wake and actuate give the same
-sequencer outputs before and after that repair, and latch and negpeak have no
-sequencer. In the whole run the wake run at ff_hot outlasted its
-time-out while other simulations shared the machine. A rerun of wake at ff_hot with little other load did not finish within its
-35-minute time-out either, so that corner gives no start-up figure here (the run
-before the last repairs gave 21.3 ms). The core of a pair is drawn (see Layout), and
+taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
+cores, empty HOME, no other load, 43 minutes, SIGNOFF OPEN for hvgm and SIGNOFF PASS
+for pair_core) on the circuits of this description. The wake run at ff_hot did not
+finish within its 35-minute time-out there, as in two runs before it, so that corner
+gives no start-up figure (the run before the last repairs of muxp and clock_gen gave
+21.3 ms). The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
 extracted cores), so no figure in this table is from an extracted netlist, and the model
 is not built yet, so none is from the model. signoff/pending lists every row that is not
@@ -98,23 +92,22 @@ bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from its
 deck to its last log line in the whole run of the Results section (`run-times` over
-build/signoff/hvgm and build/signoff/pair_core). Up to ten more simulations shared the
-8 cores during most of that run, so its runs were slower than in a CI of their own, the
-stress run at ss_cold and the wake run at ff_hot were stopped at their time-outs, and
-the wake run at ss_cold stopped at 0.3 ms. The run before, with eight runs at once and
-no other load, took 315 CPU-minutes with the same benches.
+build/signoff/hvgm and build/signoff/pair_core), with eight runs at once on 8 cores and
+no other load. The wake run at ss_cold stops at 0.3 ms, and the one at ff_hot was
+stopped at its time-out. Its log has no line after the operating point, so `run-times`
+counts it as nothing, and its 35 minutes are added to the total by hand.
 
 | Bench | Simulated | Runs | Minutes each | CPU minutes |
 |---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.8 to 2.1 | 9.7 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 to 0.7 | 18.7 |
-| actuate | 29 ms at 5 kHz | 5 | 12.6 to 13.2 | 64.7 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 20.7 (one stops early, one stopped at 25 min) | 61.2 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | up to 24.1 (one stopped at 30 min) | 93.5 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear (single runs after the reset repair, eight at once) | 5 | 12.3 to 13.0 | 63.3 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.9 to 2.0 | 16.5 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 to 0.7 | 3.2 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.2 to 0.3 | 8.1 |
+| actuate | 29 ms at 5 kHz | 5 | 5.1 to 5.6 | 27.0 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 9.7, and ff_hot stopped at 35 | 62.9 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 11.0 to 12.8 | 59.3 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 11.4 to 14.4 | 64.6 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 to 0.4 | 3.3 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.0 |
-| all | | | | 328 |
+| all | | | | 229 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
 2-core machine needs to land within its 120 minutes. A clock edge costs about 100
