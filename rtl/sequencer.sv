@@ -335,7 +335,7 @@ module pair_control
                 end else begin
                     positive_state <= P_STEP;
                     tap            <= 2'd1;
-                    select         <= 3'b001;
+                    select         <= thermometer(2'd1);
                     count          <= 8'd1;
                 end
             end
@@ -352,7 +352,7 @@ module pair_control
                 end else if (wanted_tap > tap) begin
                     positive_state <= P_STEP;
                     tap            <= tap + 2'd1;
-                    select         <= {select[2:1], 1'b1};
+                    select         <= thermometer(tap + 2'd1);
                     count          <= 8'd1;
                 end else begin
                     positive_state <= P_HOLD;
