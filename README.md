@@ -33,9 +33,9 @@ the g5v0d10v5 devices.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 43 minutes, SIGNOFF OPEN for hvgm and SIGNOFF PASS
-for pair_core) on the circuits of this description. The wake run at ff_hot did not
-finish within its 35-minute time-out there, as in two runs before it, so that corner
+cores, empty HOME, no other load, 2790 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on the circuits and RTL of this description. The wake run at ff_hot did not
+finish within its 35-minute time-out there, as in three runs before it, so that corner
 gives no start-up figure (the run before the last repairs of muxp and clock_gen gave
 21.3 ms). The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
@@ -95,19 +95,22 @@ deck to its last log line in the whole run of the Results section (`run-times` o
 build/signoff/hvgm and build/signoff/pair_core), with eight runs at once on 8 cores and
 no other load. The wake run at ss_cold stops at 0.3 ms, and the one at ff_hot was
 stopped at its time-out. Its log has no line after the operating point, so `run-times`
-counts it as nothing, and its 35 minutes are added to the total by hand.
+counts it as nothing, and its 35 minutes are added to the total by hand. The minutes
+at tt are read from the times of each run's command and last log file. The whole run
+before it, with the same figures and the select code written out in place of the
+thermometer function, took 2576 s and 229 CPU-minutes on the same machine.
 
-| Bench | Simulated | Runs | Minutes each | CPU minutes |
-|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 to 0.7 | 3.2 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.2 to 0.3 | 8.1 |
-| actuate | 29 ms at 5 kHz | 5 | 5.1 to 5.6 | 27.0 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 0.0 to 9.7, and ff_hot stopped at 35 | 62.9 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 11.0 to 12.8 | 59.3 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 11.4 to 14.4 | 64.6 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 to 0.4 | 3.3 |
-| reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.0 |
-| all | | | | 229 |
+| Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
+|---|---|---|---|---|---|
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.0 | 0.8 to 1.0 | 4.6 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 9.8 |
+| actuate | 29 ms at 5 kHz | 5 | 8.6 | 7.8 to 9.0 | 42.9 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 11.6 | 0.0 to 11.8, and ff_hot stopped at 35 | 69.6 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 15.8 | 14.0 to 15.9 | 76.7 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 14.9 | 12.5 to 15.2 | 69.2 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.4 (a run) | 0.4 to 0.5 | 4.1 |
+| reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.2 s | 0.0 |
+| all | | | | | 277 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
 2-core machine needs to land within its 120 minutes. A clock edge costs about 100
