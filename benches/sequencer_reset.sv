@@ -1,8 +1,9 @@
 `timescale 1us / 1ns
 
 // Every output must be known from the first clock edge in reset when the flops start
-// at X. From random two-state power-ups (fixed seeds) reset must open every select and
-// negative switch at its first edge, keep break-before-make, and reach the end state.
+// at X. From random two-state power-ups (fixed seeds) reset must open every select at
+// its first edge and every negative switch within the pump's recovery wait, keep
+// break-before-make, and reach the end state.
 module sequencer_reset;
 
     import sequencer_states::*;
@@ -11,6 +12,9 @@ module sequencer_reset;
     localparam int RESET_CYCLES = 3;
     localparam int RUN_CYCLES = 150;
     localparam int SEEDS = 40;
+    // A negative switch opens once the pump has recovered from the last closure, which
+    // an unknown state counts as at the first edge, so after 32 more cycles and one edge.
+    localparam int NEGATIVE_OPEN_EDGES = 34;
 
     logic       clock;
     logic       reset_n;
@@ -155,6 +159,7 @@ module sequencer_reset;
     task automatic from_random(input integer seed);
         logic enable_high;
         logic open_ok, end_ok;
+        logic opened_a, opened_b;
 
         enable_high = (seed % 2) == 0;
         ask(enable_high, enable_high ? 2'd2 : 2'd0, enable_high);
@@ -169,24 +174,26 @@ module sequencer_reset;
         #1 reset_n = 1'b0;
 
         cycle();
-        open_ok = select_a == 3'b000 && select_b == 3'b000 && !negative_on_a && !negative_on_b
-                  && run === 1'b1;
-        if (!open_ok) begin
-            $display("seed %0d: after the first edge in reset run %b select_a %b select_b %b negative_on_a %b negative_on_b %b",
-                     seed, run, select_a, select_b, negative_on_a, negative_on_b);
-            not_open = not_open + 1;
-            seed_failed = 1'b1;
-        end
+        open_ok = select_a == 3'b000 && select_b == 3'b000 && run === 1'b1;
+        opened_a = !negative_on_a;
+        opened_b = !negative_on_b;
         check_switches(seed, 1);
 
-        for (int edge_number = 2; edge_number <= RESET_CYCLES; edge_number++) begin
+        for (int edge_number = 2; edge_number <= RESET_CYCLES + RUN_CYCLES; edge_number++) begin
+            if (edge_number == RESET_CYCLES + 1) reset_n = 1'b1;
             cycle();
+            if (edge_number <= NEGATIVE_OPEN_EDGES) begin
+                opened_a = opened_a || !negative_on_a;
+                opened_b = opened_b || !negative_on_b;
+            end
             check_switches(seed, edge_number);
         end
-        reset_n = 1'b1;
-        for (int edge_number = 1; edge_number <= RUN_CYCLES; edge_number++) begin
-            cycle();
-            check_switches(seed, RESET_CYCLES + edge_number);
+
+        if (!open_ok || !opened_a || !opened_b) begin
+            $display("seed %0d: a select closed or run low after the first edge in reset (%b), or negative switch open within %0d edges a %b b %b",
+                     seed, open_ok, NEGATIVE_OPEN_EDGES, opened_a, opened_b);
+            not_open = not_open + 1;
+            seed_failed = 1'b1;
         end
 
         if (enable_high)

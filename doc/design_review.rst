@@ -6,8 +6,9 @@ kit's model cards, and again later from the plan and the specification alone.
 Each row is a failing case that the review showed, with its fix and the bench,
 row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
 from the second, rows 14 to 27 from the review of the first cut, which read
-its netlists, benches, stress script and sequencer and ran them at tt, and row 28
-from a later reading of the sequencer.
+its netlists, benches, stress script and sequencer and ran them at tt, row 28
+from a later reading of the sequencer, and row 29 from a run of the macro with the
+two pairs asked a cycle apart.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +253,11 @@ from a later reading of the sequencer.
      - While reset is caught every state moves toward the release, and a switch
        closes only after the one it excludes has been open a whole cycle.
      - reset (40 random power-ups)
+   * - 29
+     - A negative switch moving a cycle after the other pair's closure stalled
+       its sink-gate shifter in the drooped domain, collapsing the negative
+       pump.
+     - high
+     - Negative switches move only after 32 cycles of recovery, or together on
+       one edge.
+     - second_negative, negative_open

@@ -731,3 +731,27 @@ stimuli of wake, actuate, stress and stress_reset, the old and new RTL gave the 
 outputs in wake and actuate. In stress and stress_reset the selects now open one cycle
 earlier in a reset, as documented, and in stress_reset the pump keeps running through
 the held reset.
+
+A negative switch in a drooped domain
+-------------------------------------
+
+With both pairs grounded on a running pump at tt, negative_a was asked and negative_b
+one clock period later (second_negative). The switches closed at 8.70 and 8.90 ms,
+and 4 ms later pair b's electrode was at -0.001 V and pair a's at -2.69 V, with
+tap_n1 at -1.88 V and tap_n2 at -2.68 V. Pair a's electrode had drooped tap_n1 to
+-1.94 V and tap_n2 to -3.28 V by the edge of pair b's switch, so pair b's sink-gate
+shifter had 1.34 V across its output domain. Its set and reset nodes rose to vss, but
+sink_on stayed at tap_n2 and sink_off rose 0.4 V above tap_n1, and within 0.1 ms the
+taps fell to -1.35 and -1.87 V. They were still at -1.63 and -2.16 V at 12 ms. The
+sequencer's wait after a negative switch guarded ground only.
+
+Negative switches now close only once the pump has recovered from the last closure of
+either pair (32 cycles), as ground did already, and pair b's switch closed 33 cycles
+after pair a's. An opening is a flip of the same shifter: with the closures alone
+held back, pair b's switch, withdrawn so that it opened one cycle after pair a's
+closed, left pair a at -2.87 V and tap_n2 at -2.69 V 4 ms after pair a's closure. So
+openings wait for the recovery too, also in reset, and negative_open keeps that case.
+A reset pulse one cycle after pair a's own closure, which opened that switch at once,
+did not collapse the pump at tt (pair a at -5.09 V 4 ms after it closed again). Both
+rows are met at every locked corner on the schematic, and the stress run, in whose
+reset pulse the negative switches now open 16 cycles later, gave the same margins.

@@ -34,10 +34,11 @@ module sequencer
     parameter logic [7:0] RELEASE_MIN = 8'd32,
     // cycles after run rises before any switch moves toward the pump
     parameter logic [7:0] RECHARGE_CYCLES = 8'd16,
-    // Cycles after a negative switch before any ground switch may close, because
-    // S0's gate is referenced to tap_n1, which droops when an electrode joins tap_n2.
-    // tap_n1 took 23.5 cycles at 5 kHz and 18 at 2 kHz to recover at ss_hot.
-    parameter logic [5:0] GROUND_WAIT = 6'd32
+    // Cycles after a negative switch closes before any ground switch closes or any
+    // negative switch moves. tap_n1 and tap_n2 droop when an electrode joins tap_n2,
+    // and S0's gate and S1's gate shifter run from them. tap_n1 took 23.5 cycles at
+    // 5 kHz and 18 at 2 kHz to recover at ss_hot.
+    parameter logic [5:0] RECOVERY_WAIT = 6'd32
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -64,7 +65,7 @@ module sequencer
     logic       reset_sampled;
     logic       follow;
     logic       released_a, released_b;
-    logic       ground_allowed;
+    logic       recovered;
     logic       negative_done_a, negative_done_b;
     logic [7:0] run_age;
 
@@ -108,8 +109,11 @@ module sequencer
     // pairs follow their targets only while running
     assign follow = (mode == RUNNING) && !reset_caught;
 
-    // ground closes only once tap_n1 has recovered from both pairs' last negative switch
-    assign ground_allowed = negative_done_a && negative_done_b;
+    // Ground and negative switches close, and negative switches open, only once the
+    // negative pump has recovered from both pairs' last negative switch. Both pairs'
+    // negative switches may still move on the same edge, because each sink-gate
+    // shifter then flips before either electrode draws on tap_n2.
+    assign recovered = negative_done_a && negative_done_b;
 
     // Run and the release of both pairs. The clock keeps running while reset is held,
     // because a stop inside reset could not be told from a flop that powered up
@@ -167,7 +171,7 @@ module sequencer
         endcase
     end
 
-    pair_control #(.GROUND_WAIT(GROUND_WAIT)) pair_a (
+    pair_control #(.RECOVERY_WAIT(RECOVERY_WAIT)) pair_a (
         .clock         (clock),
         .clock_running (run),
         .follow        (follow),
@@ -175,7 +179,7 @@ module sequencer
         .negative      (negative_a_sync),
         .dwell_cycles  (dwell_cycles),
         .release_cycles(release_cycles),
-        .ground_allowed(ground_allowed),
+        .recovered     (recovered),
         .select        (select_a),
         .release_on    (release_a),
         .ground        (ground_a),
@@ -184,7 +188,7 @@ module sequencer
         .released      (released_a)
     );
 
-    pair_control #(.GROUND_WAIT(GROUND_WAIT)) pair_b (
+    pair_control #(.RECOVERY_WAIT(RECOVERY_WAIT)) pair_b (
         .clock         (clock),
         .clock_running (run),
         .follow        (follow),
@@ -192,7 +196,7 @@ module sequencer
         .negative      (negative_b_sync),
         .dwell_cycles  (dwell_cycles),
         .release_cycles(release_cycles),
-        .ground_allowed(ground_allowed),
+        .recovered     (recovered),
         .select        (select_b),
         .release_on    (release_b),
         .ground        (ground_b),
@@ -245,7 +249,7 @@ endmodule
 module pair_control
     import sequencer_states::*;
 #(
-    parameter logic [5:0] GROUND_WAIT = 6'd32
+    parameter logic [5:0] RECOVERY_WAIT = 6'd32
 ) (
     input  logic       clock,
     input  logic       clock_running,
@@ -254,7 +258,7 @@ module pair_control
     input  logic       negative,
     input  logic [7:0] dwell_cycles,
     input  logic [7:0] release_cycles,
-    input  logic       ground_allowed,
+    input  logic       recovered,
     output logic [3:1] select,
     output logic       release_on,
     output logic       ground,
@@ -272,6 +276,7 @@ module pair_control
     logic       wanted_negative;
     logic       negative_ready;
     logic       want_select;
+    logic       closing_negative;
 
     assign wanted_tap      = follow ? target : 2'd0;
     assign wanted_negative = follow && negative;
@@ -285,7 +290,7 @@ module pair_control
         return (3'b001 << level) - 3'b001;
     endfunction
 
-    assign negative_done = (negative_age >= GROUND_WAIT);
+    assign negative_done = (negative_age >= RECOVERY_WAIT);
     assign released      = (positive_state == P_RELEASED) && (negative_state == N_GROUND);
 
     // Positive side: thermometer steps, a release before any lower target. P_OPEN is
@@ -369,13 +374,13 @@ module pair_control
         endcase
     end
 
-    // Negative side: an empty cycle between ground and negative both ways, and ground
-    // only after tap_n1 has recovered.
+    // Negative side: an empty cycle between ground and negative both ways. Ground and
+    // negative close, and negative opens, only after the negative pump has recovered.
     always_ff @(posedge clock) begin
         case (negative_state)
             N_OPEN: begin
                 negative_on <= 1'b0;
-                if (clock_running && ground_allowed && !negative_on) begin
+                if (clock_running && recovered && !negative_on) begin
                     negative_state <= N_GROUND;
                     ground         <= 1'b1;
                 end else begin
@@ -402,17 +407,19 @@ module pair_control
                 if (!wanted_negative) begin
                     negative_state <= N_OPEN;
                     negative_on    <= 1'b0;
-                end else if (ground || negative_on) begin
-                    negative_on <= 1'b0;
-                end else begin
+                end else if (closing_negative) begin
                     negative_state <= N_NEGATIVE;
                     negative_on    <= 1'b1;
+                end else begin
+                    negative_on <= 1'b0;
                 end
             end
 
+            // A switch that is no longer wanted stays closed until the pump has
+            // recovered, because its sink-gate shifter cannot flip in a drooped domain.
             N_NEGATIVE: begin
                 ground <= 1'b0;
-                if (!wanted_negative || ground) begin
+                if (ground || !negative_on || (!wanted_negative && recovered)) begin
                     negative_state <= N_OPEN;
                     negative_on    <= 1'b0;
                 end else begin
@@ -428,16 +435,16 @@ module pair_control
         endcase
     end
 
+    assign closing_negative = (negative_state == N_GAP_TO_NEGATIVE) && wanted_negative &&
+                              !ground && !negative_on && recovered;
+
     // Cycles since this pair's negative switch closed. An unused or unknown state
     // counts as a switch just closed.
     always_ff @(posedge clock) begin
         case (negative_state)
-            N_GAP_TO_NEGATIVE: begin
-                if (wanted_negative) negative_age <= 6'd0;
+            N_OPEN, N_GROUND, N_GAP_TO_NEGATIVE, N_NEGATIVE: begin
+                if (closing_negative) negative_age <= 6'd0;
                 else if (negative_age != 6'd63) negative_age <= negative_age + 6'd1;
-            end
-            N_OPEN, N_GROUND, N_NEGATIVE: begin
-                if (negative_age != 6'd63) negative_age <= negative_age + 6'd1;
             end
             default: negative_age <= 6'd0;
         endcase

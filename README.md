@@ -55,6 +55,8 @@ met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 | device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
 | device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | -0.44 | none | wake |
 | device ratings, held reset (V) | at least 0 | -0.38 | -0.42 | -0.33 | -0.37 | -0.31 | stress_reset |
+| negative electrodes 4 ms after a second negative switch (VDD) | at most -1.2 | -1.65 | -1.64 | -1.68 | -1.63 | -1.65 | second_negative |
+| negative electrode 4 ms after the other pair's switch opens (VDD) | at most -1.2 | -1.82 | -1.79 | -1.84 | -1.80 | -1.84 | negative_open |
 
 A held differential is given only while every electrode still rises over the 2 ms
 window, so each is a lower bound. The disturbance is given only where pair b moves by
@@ -69,6 +71,12 @@ the first edges from zero), D2 of muxp at the step to select 3, the first edge o
 limiter cell 2, and D3 of muxp as the held-reset run starts its release at ss_cold. Two of the twelve mismatch samples at 3.135 V
 gave peaks of 0.06 uA, far below the others (0.86 to 0.87 uA), which was not looked
 into.
+
+The last two rows are the project's own. In both, the pairs start grounded on a
+running pump at 5 kHz, and one pair's negative switch is asked to close
+(second_negative) or to open (negative_open) one clock cycle after the other pair's
+closes. The sequencer holds it back until the pump has recovered (see Sequencing), and
+the electrodes are read 4 ms after the held-back switch moves.
 
 ### Positive levels
 
@@ -357,6 +365,10 @@ is given, and the planted fault s1_gate_electrode_side patches the schematic onl
 macro rows therefore stay on the schematic until the tracks are separated or shielded,
 and the extracted_core row of signoff/pending stays open.
 
+With the sequencer of this description, second_negative and negative_open on the
+extracted cores at tt read -1.65 and -1.81 VDD, against -1.65 and -1.82 VDD on the
+schematic.
+
 The planted layout fault core_deep_nwell (tests/faults/core_deep_nwell.patch) leaves the
 deep n-well out of muxn_core. Its isolated p-wells then join the substrate, and the lvs
 item of pair_core fails with tap_n1, tap_n2 and block_well shorted to vss.
@@ -394,16 +406,26 @@ acts 4 clock cycles after it is applied (5 if its bits straddle an edge), and a 
 of negative or enable 2 cycles after. dwell and release_time are read directly and
 must be static while a pair moves.
 
-Ground closes only once tap_n1 has recovered from the last negative switch of either
-pair (32 cycles), because the gate of S0 is referenced to tap_n1, which droops when a
-discharged electrode joins tap_n2. After run rises, no switch moves toward the pump
-for 16 cycles, so the pump has recharged before the first negative switch and select.
+A discharged electrode joining tap_n2 droops tap_n1 and tap_n2 until the pump has
+restored them (tap_n1 took 23.5 cycles at 5 kHz at ss_hot). The gate of S0 is
+referenced to tap_n1, and the sink-gate shifter of S1 runs between tap_n2 and tap_n1.
+A sink-gate shifter asked to flip in that drooped domain stops half-way, and its
+static current then holds the negative pump collapsed. A ground switch or a negative
+switch therefore closes, and a negative switch opens, only once the pump has recovered
+from the last negative switch of either pair (32 cycles). Negative switches of both
+pairs that are due on the same edge close together, because each shifter flips before
+either electrode draws on tap_n2. A second request therefore waits up to 32 cycles,
+and so can one that arrives with the other, because negative_a and negative_b have
+separate synchronisers. After run rises, no switch moves toward the pump for 16
+cycles, so the pump has recharged before the first negative switch and select.
 
 Reset is active low and sampled on the clock. A low level is caught by a flop at once,
 so even a pulse shorter than a clock period runs the whole sequence. The other flops
 may power up at any value. From the first clock edge in reset every output is known:
-every select and negative switch opens and run rises, so the clock runs. After an
-empty cycle both pairs are released and grounded, and the clock keeps running for as
+every select opens and run rises, so the clock runs. Every negative switch opens at
+the same edge, or once the pump has recovered if a negative switch closed less than
+32 cycles before (a flop that powers up in an unused state counts as such a switch).
+After an empty cycle both pairs are released and grounded, and the clock keeps running for as
 long as reset is held, because a stop inside reset could not be told from flops that
 powered up stopped. Once reset is released, run is lowered if enable is low, and the
 pairs follow their targets again if it is high. Enable low releases and grounds both
@@ -416,8 +438,8 @@ Icarus. Started from X with reset held for 3 cycles, no output bit is unknown at
 cycle from the first clock edge in reset on. Started from a random value in every flop
 for each of 40 fixed seeds, with reset held for 3 cycles and 150 cycles after it
 (enable low for odd seeds, and for even seeds enable high with both targets 2 and both
-negatives 1), every seed opens every select and negative switch at the first edge,
-keeps the empty cycles, and ends released, grounded and stopped, or at tap_p2 and
+negatives 1), every seed opens every select at the first edge and every negative
+switch within 34 edges, keeps the empty cycles, and ends released, grounded and stopped, or at tap_p2 and
 tap_n2. The testbench names each flop, so a new flop must be added to its list.
 
 ## Sign-off and build
