@@ -33,9 +33,9 @@ the g5v0d10v5 devices.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 2790 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+cores, empty HOME, no other load, 2644 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
 pair_core) on the circuits and RTL of this description. The wake run at ff_hot did not
-finish within its 35-minute time-out there, as in three runs before it, so that corner
+finish within its 35-minute time-out there, as in four runs before it, so that corner
 gives no start-up figure (the run before the last repairs of muxp and clock_gen gave
 21.3 ms). The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
@@ -105,20 +105,23 @@ no other load. The wake run at ss_cold stops at 0.3 ms, and the one at ff_hot wa
 stopped at its time-out. Its log has no line after the operating point, so `run-times`
 counts it as nothing, and its 35 minutes are added to the total by hand. The minutes
 at tt are read from the times of each run's command and last log file. The whole run
-before it, with the same figures and the select code written out in place of the
-thermometer function, took 2576 s and 229 CPU-minutes on the same machine.
+before it, without second_negative and negative_open and with the same figures in
+every other row, took 2790 s and 277 CPU-minutes on the same machine, with each
+bench taking 5 to 45 % more CPU time than in this run.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.0 | 0.8 to 1.0 | 4.6 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 9.8 |
-| actuate | 29 ms at 5 kHz | 5 | 8.6 | 7.8 to 9.0 | 42.9 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 11.6 | 0.0 to 11.8, and ff_hot stopped at 35 | 69.6 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 15.8 | 14.0 to 15.9 | 76.7 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 14.9 | 12.5 to 15.2 | 69.2 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.4 (a run) | 0.4 to 0.5 | 4.1 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 | 0.6 to 0.7 | 3.3 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 8.3 |
+| actuate | 29 ms at 5 kHz | 5 | 5.9 | 5.6 to 6.4 | 29.5 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 9.8 | 0.0 to 10.0, and ff_hot stopped at 35 | 63.9 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 12.4 | 12.0 to 13.5 | 62.8 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 12.2 | 12.1 to 14.3 | 65.6 |
+| second_negative | 20 ms at 5 kHz | 5 | 4.1 | 4.1 to 4.7 | 22.1 |
+| negative_open | 27 ms at 5 kHz | 5 | 5.3 | 4.6 to 5.4 | 24.8 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.4 (a run) | 0.4 to 0.5 | 4.3 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.2 s | 0.0 |
-| all | | | | | 277 |
+| all | | | | | 285 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
 2-core machine needs to land within its 120 minutes. A clock edge costs about 100
