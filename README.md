@@ -15,18 +15,26 @@ Electrostatic Actuation in Programmable Matter (Section III) to the 10.5 V ratin
 the g5v0d10v5 devices.
 
 ```
-              vddl 1.8 V                          vdd 3.3 V
-                  |                                   |
- clock, reset_n,  |                                   |
- enable, targets ─► sequencer ─ run ───────────► clock_gen ─► phase_a/b, phi1/2
-                  |                                   |
-                  |                                   ├─► pump_pos ─► tap_p2, tap_p3 (tap_p1 = vdd)
-                  |                                   └─► pump_neg ─► tap_n1, tap_n2
-                  ├─ select_a[3:1], release_a ───► muxp_a ─► pair_a_pos
-                  ├─ select_b[3:1], release_b ───► muxp_b ─► pair_b_pos
-                  ├─ ground_a, negative_on_a ────► muxn_a ─► pair_a_neg
-                  └─ ground_b, negative_on_b ────► muxn_b ─► pair_b_neg
+              vddl 1.8 V                                         vdd 3.3 V
+                  |                                                  |
+ clock ───────────┼───────────────────────────► buffer_vddl ─┐       |
+ clock, reset_n,  |                                          ▼       |
+ enable, targets ─► sequencer ─ run ──────────► buffer_vddl ─► clock_gen ─► phase_a/b, phi1/2
+                  |                                                  |
+                  |                                                  ├─► pump_pos ─► tap_p2, tap_p3 (tap_p1 = vdd)
+                  |                                                  └─► pump_neg ─► tap_n1, tap_n2
+                  ├─ select_a[3:1], release_a ─► buffer_vddl x 4 ─► muxp_a ─► pair_a_pos
+                  ├─ select_b[3:1], release_b ─► buffer_vddl x 4 ─► muxp_b ─► pair_b_pos
+                  ├─ ground_a, negative_on_a ──► buffer_vddl x 2 ─► muxn_a ─► pair_a_neg
+                  └─ ground_b, negative_on_b ──► buffer_vddl x 2 ─► muxn_b ─► pair_b_neg
 ```
+
+Each logic input of hvgm (run and the select, release, ground and negative_on of each
+pair) is driven through its own buffer_vddl, as in every macro bench. A standard-cell
+output driving negative_on directly was seen to raise the peak negative-side current of
+the extracted core above the specification's 5 uA. buffer_vddl is two inverters on
+vddl of g5v0d10v5 devices (2 / 0.5 and 1 / 0.5, then 8 / 0.5 and 4 / 0.5); the macro
+benches drive the analog top's clock through one as well.
 
 ## Results
 
@@ -63,7 +71,9 @@ window, so each is a lower bound. The disturbance is given only where pair b mov
 at most 1 mV/ms before the ramp. Pair b is preloaded near its settled level at each
 corner, because a held electrode settles against its own leakage with a time constant
 of tens of milliseconds. Settled that way, pair b rises by 255 mV at ff_cold while pair
-a ramps, over the limit. The wake run from zero stops with a timestep too small at
+a ramps, over the limit. It is also missed at ff_hot when pair b is still charging as
+pair a is asked, measured over the 25 ms after the request against the same run with
+pair a never asked. The wake run from zero stops with a timestep too small at
 ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen), so neither t90 nor
 its rating is measured there. The worst devices are the first-edge junctions of the
 pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos stage 1 at
@@ -389,6 +399,7 @@ item of pair_core fails with tap_n1, tap_n2 and block_well shorted to vss.
 | negative_a, negative_b | in | vddl | negative electrode at tap_n2 (1) or ground (0) |
 | dwell[7:0] | in | vddl | clock cycles a tap step; values below 16 act as 16 |
 | release_time[7:0] | in | vddl | clock cycles of a release; values below the minimum act as the minimum |
+| run, select_a1 to select_a3, release_a, ground_a, negative_on_a, and the same of pair b | in | vddl | logic inputs of the analog top from the sequencer, each through its own buffer_vddl; a standard-cell output driving negative_on directly was seen to raise the peak negative-side current of the extracted core above the specification's 5 uA |
 | pair_a_pos, pair_a_neg, pair_b_pos, pair_b_neg | out | -6.9 to 10.4 V | electrode pads, 10 pF each |
 
 ## Sequencing
