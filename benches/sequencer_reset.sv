@@ -190,7 +190,7 @@ module sequencer_reset;
         end
 
         if (!open_ok || !opened_a || !opened_b) begin
-            $display("seed %0d: a select closed or run low after the first edge in reset (%b), or negative switch open within %0d edges a %b b %b",
+            $display("seed %0d: a select closed or run low after the first edge in reset (selects open and run high: %b), or a negative switch not seen open within %0d edges (seen open: a %b b %b)",
                      seed, open_ok, NEGATIVE_OPEN_EDGES, opened_a, opened_b);
             not_open = not_open + 1;
             seed_failed = 1'b1;
