@@ -108,16 +108,20 @@ bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 ### CPU time
 
-Each run is one ngspice thread with KLU. The table below gives each run's time from its
-deck to its last log line in the whole run of the Results section (`run-times` over
-build/signoff/hvgm and build/signoff/pair_core), with eight runs at once on 8 cores and
-no other load. The wake run at ss_cold stops at 0.3 ms, and the one at ff_hot was
-stopped at its time-out. Its log has no line after the operating point, so `run-times`
-counts it as nothing, and its 35 minutes are added to the total by hand. The minutes
-at tt are read from the times of each run's command and last log file. The whole run
-before it, without second_negative and negative_open and with the same figures in
-every other row, took 2790 s and 277 CPU-minutes on the same machine, with each
-bench taking 5 to 45 % more CPU time than in this run.
+Each run is one ngspice thread with KLU. The table below gives each run's time from
+its deck to its last log line in the whole run of the Results section (`run-times`
+over build/signoff/hvgm and build/signoff/pair_core), with eight runs at once on 8
+cores and no other load. The wake run at ss_cold stops at 0.3 ms, and the one at
+ff_hot was stopped at its time-out. Its log has no line after the operating point, so
+`run-times` counts it as nothing, and its 35 minutes are added to the total by hand.
+The minutes at tt are read from the times of each run's command and last log file. The
+whole run before it, without second_negative and negative_open and with the same
+figures in every other row, took 2790 s and 277 CPU-minutes on the same machine, with
+each bench taking 5 to 45 % more CPU time than in this run. The whole run after it, on
+a commit that changed documents and a testbench message only, gave the same figure in
+every row and took 4077 s and 506 CPU-minutes (471 counted by `run-times` and the 35
+of the ff_hot wake time-out), each bench taking 1.6 to 2.2 times the CPU time in the
+table, on a machine of the same kind with no other load.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
