@@ -403,7 +403,7 @@ item of pair_core fails with tap_n1, tap_n2 and block_well shorted to vss.
 | negative_a, negative_b | in | vddl | negative electrode at tap_n2 (1) or ground (0) |
 | dwell[7:0] | in | vddl | clock cycles a tap step; values below 16 act as 16 |
 | release_time[7:0] | in | vddl | clock cycles of a release; values below the minimum act as the minimum |
-| run, select_a1 to select_a3, release_a, ground_a, negative_on_a, and the same of pair b | in | vddl | logic inputs of the analog top from the sequencer, each through its own buffer_vddl; a standard-cell output driving negative_on directly was seen to raise the peak negative-side current of the extracted core above the specification's 5 uA |
+| run, select_a1 to select_a3, release_a, ground_a, negative_on_a, and the same of pair b | in | vddl | logic inputs of the analog top from the sequencer, each through its own buffer_vddl, not a standard cell (see under the block diagram) |
 | pair_a_pos, pair_a_neg, pair_b_pos, pair_b_neg | out | -6.9 to 10.4 V | electrode pads, 10 pF each |
 
 ## Sequencing
@@ -441,15 +441,15 @@ Reset is active low and sampled on the clock. A low level is caught by a flop at
 so even a pulse shorter than a clock period runs the whole sequence. The other flops
 may power up at any value. From the first clock edge in reset every output is known:
 every select opens and run rises, so the clock runs. Every negative switch opens at
-the same edge, or once the pump has recovered if a negative switch closed less than
-32 cycles before (a flop that powers up in an unused state counts as such a switch).
-After an empty cycle both pairs are released and grounded, and the clock keeps running for as
-long as reset is held, because a stop inside reset could not be told from flops that
-powered up stopped. Once reset is released, run is lowered if enable is low, and the
-pairs follow their targets again if it is high. Enable low releases and grounds both
-pairs in the same way and then lowers run. A switch closes only at a clock edge before
-which the switch that it excludes has been open for a whole cycle, so break-before-make
-holds from any power-up state too.
+the same edge, or once the pump has recovered if a negative switch closed less than 32
+cycles before (a flop that powers up in an unused state counts as such a switch).
+After an empty cycle both pairs are released and grounded, and the clock keeps running
+for as long as reset is held, because a stop inside reset could not be told from flops
+that powered up stopped. Once reset is released, run is lowered if enable is low, and
+the pairs follow their targets again if it is high. Enable low releases and grounds
+both pairs in the same way and then lowers run. A switch closes only at a clock edge
+before which the switch that it excludes has been open for a whole cycle, so
+break-before-make holds from any power-up state too.
 
 The reset testbench (benches/sequencer_reset.sv, `make reset-test`) runs the RTL in
 Icarus. Started from X with reset held for 3 cycles, no output bit is unknown at any
@@ -457,8 +457,9 @@ cycle from the first clock edge in reset on. Started from a random value in ever
 for each of 40 fixed seeds, with reset held for 3 cycles and 150 cycles after it
 (enable low for odd seeds, and for even seeds enable high with both targets 2 and both
 negatives 1), every seed opens every select at the first edge and every negative
-switch within 34 edges, keeps the empty cycles, and ends released, grounded and stopped, or at tap_p2 and
-tap_n2. The testbench names each flop, so a new flop must be added to its list.
+switch within 34 edges, keeps the empty cycles, and ends released, grounded and
+stopped, or at tap_p2 and tap_n2. The testbench names each flop, so a new flop must be
+added to its list.
 
 ## Sign-off and build
 
