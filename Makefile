@@ -10,7 +10,7 @@ RTL := rtl/sequencer.sv
 COSIM := build/rtl/sequencer_cosim.vvp
 RESET_TEST := build/rtl/sequencer_reset.vvp
 
-.PHONY: all netlists rtl test clean crossed clockstop layout reset-test
+.PHONY: all netlists rtl test clean crossed clockstop layout reset-test wake-extracted
 
 all: netlists rtl
 	$(SIGNOFF) sim signoff/hvgm.toml latch --corner tt
@@ -88,6 +88,18 @@ build/crossed/%: netlists rtl
 	  $(SIGNOFF) sim sweeps/crossed.toml $* --corner $$corner > $@.$$corner.log 2>&1 \
 	    || echo "$* $$corner: signoff sim failed" >> $@; \
 	  grep -h -e "^$* $$corner: " -e "^row " $@.$$corner.log >> $@ || echo "$* $$corner: no figures" >> $@; \
+	done
+
+# both pairs woken together from zero on the extracted cores, then held at 2 kHz,
+# outside CI, at the corners of sweeps/wake_extracted.toml
+WAKE_CORNERS := ss_cold tt_cold_low_supply
+
+wake-extracted: netlists rtl layout
+	@mkdir -p build/wake_extracted
+	@for corner in $(WAKE_CORNERS); do \
+	  $(SIGNOFF) sim sweeps/wake_extracted.toml wake_hold --corner $$corner > build/wake_extracted/$$corner.log 2>&1 \
+	    || echo "wake_hold $$corner: signoff sim failed"; \
+	  grep -h -e "^wake_hold $$corner: " -e "^row " build/wake_extracted/$$corner.log || echo "wake_hold $$corner: no figures"; \
 	done
 
 # clock stopped with both pairs held, outside CI

@@ -1,0 +1,59 @@
+wake_hold: both pairs woken together from zero at 5 kHz, then held at 2 kHz
+.include $ROOT/benches/sequenced.spice
+.include $ROOT/benches/supplies_from_zero.spice
+.param dwell_cycles=16 release_cycles=32
+.param t_enable=500u t_slow=26.25m t_stop=42m
+.csparam t_stop={t_stop}
+
+* vdd and vddl ramp from zero in 10 us, reset is held to 0.5 ms, and enable then asks
+* both pairs for tap_p3 and both negatives at once, as a power-up does. The clock runs
+* at 5 kHz, the wake frequency, to 26.1 ms and at 2 kHz, the latch frequency, from
+* 26.25 ms. The two pulse trains follow each other in series with no overlap.
+vclock_fast clock_source clock_slow pulse(0 {vddl} 100u 20n 20n 100u 200u 130)
+vclock_slow clock_slow 0 pulse(0 {vddl} {t_slow} 20n 20n 250u 500u)
+vreset reset_source 0 pwl(0 0 {t_enable} 0 {t_enable+20n} {vddl})
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+20n} {vddl})
+vta1 target_a1_source 0 {vddl}
+vta0 target_a0_source 0 {vddl}
+vtb1 target_b1_source 0 {vddl}
+vtb0 target_b0_source 0 {vddl}
+vna negative_a_source 0 {vddl}
+vnb negative_b_source 0 {vddl}
+
+* Trapezoidal steps of at most 1 us. With Gear, or with steps of up to 20 us, the run
+* from zero stopped at ss_cold with a timestep too small at a logic input node.
+.tran 1u {t_stop} 0 1u
+.control
+save v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(run)
+save v(select_a1) v(select_a2) v(select_a3) v(select_b3)
+save v(xhvgm.tap_p2) v(xhvgm.tap_p3) v(xhvgm.tap_n1) v(xhvgm.tap_n2)
+save v(xhvgm.fly1a) v(xhvgm.fly1b) v(xhvgm.fly2a) v(xhvgm.fly2b) v(xhvgm.phase_a)
+save v(xhvgm.node3_a) v(xhvgm.node3_b) v(xhvgm.well2_a) v(xhvgm.well2_b)
+save i(vvdd)
+run
+write wake_hold.raw
+
+* the sequencer must have raised run, or the co-simulation did not load
+meas tran run_rise when v(run)=0.9 rise=1
+let run_ms = run_rise * 1e3
+echo "run_ms = $&run_ms"
+
+* held differential of each pair, the mean over the last millisecond
+let diff_a = v(pair_a_pos) - v(pair_a_neg)
+let diff_b = v(pair_b_pos) - v(pair_b_neg)
+let t_last = t_stop - 1m
+meas tran held_a avg diff_a from=$&t_last to=$&t_stop
+meas tran held_b avg diff_b from=$&t_last to=$&t_stop
+meas tran tap_p2_held avg v(xhvgm.tap_p2) from=$&t_last to=$&t_stop
+meas tran tap_p3_held avg v(xhvgm.tap_p3) from=$&t_last to=$&t_stop
+let held = held_a
+if held_b < held
+  let held = held_b
+end
+echo "held_a_v = $&held_a"
+echo "held_b_v = $&held_b"
+echo "tap_p2_v = $&tap_p2_held"
+echo "tap_p3_v = $&tap_p3_held"
+echo "held_diff_v = $&held"
+.endc
+.end
