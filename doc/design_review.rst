@@ -7,8 +7,9 @@ Each row is a failing case that the review showed, with its fix and the bench,
 row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 13
 from the second, rows 14 to 27 from the review of the first cut, which read
 its netlists, benches, stress script and sequencer and ran them at tt, row 28
-from a later reading of the sequencer, and row 29 from a run of the macro with the
-two pairs asked a cycle apart.
+from a later reading of the sequencer, row 29 from a run of the macro with the
+two pairs asked a cycle apart, and row 30 from a wake of both pairs on the extracted
+cores at low supply and cold.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +262,9 @@ two pairs asked a cycle apart.
      - Negative switches move only after 32 cycles of recovery, or together on
        one edge.
      - second_negative, negative_open
+   * - 30
+     - A static hold of node2 at tap_p2 under select 3 joined the pump to an
+       electrode near vdd, collapsing it on the extracted cores.
+     - high
+     - Cell 2 alone holds node2; C_H to vdd absorbs node3's kick.
+     - wake_hold (outside CI)

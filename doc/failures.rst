@@ -673,6 +673,34 @@ Once cell 3 ran, node3 lifted node2 up to 7.0 V, which forward-biased S_P2's dra
 0.38 V into tap_p2 (limiter bench, tt, Gear, 9.7 ms). Cell 2's hold device now takes
 sel3_d2b, so node2 is held at tap_p2 while select 3 is up.
 
+Hold of node2 collapsed the positive pump at the step to select 3
+-----------------------------------------------------------------
+
+Both pairs woken together from zero on their extracted cores (wake_hold,
+sweeps/wake_extracted.toml) held 9.13 V at typical transistors, 0 C and 3.135 V,
+against 13.92 V with the cores from their schematic. Select 3 closed at 14.5 ms with
+both positive electrodes at 3.06 V. Cell 2's hold joined tap_p2 to each of them
+through D2 and D3, with no limiter between, and tap_p2 fell from 5.83 to 4.46 V
+within 20 us and to 3.80 V after. The stage-1 flying nodes then swung down to 1.25 V,
+below vdd, fly2b only between 3.34 and 4.51 V, and tap_p2 stayed between 3.8 and
+4.3 V to the end of the run, with tap_p3 down to 6.2 V. The same step on
+the schematic cores dipped tap_p2 to 5.15 V, and it recovered. The dwell of 16
+cycles is shorter than the limiter's time constant, so an electrode well below its
+tap at the step is the usual case, also in the limiter bench (3.74 V at tt). The
+static path of the collapsed pump was not isolated.
+
+Cell 2's hold input is now tied off, so node2 is held at tap_p2 under select 3 by
+cell 2 alone, whose charge per cycle bounds what a step draws. Without the hold
+node2 rose 0.34 V above tap_p2 in the stress run at tt (0.63 V in the limiter bench),
+carried by D2's well capacitor at each dump of cell 3, before cell 2 dumps. A 12 x 12
+um MIM from node2 to vdd (C_H) brings that to 0.14 V. A plate on tap_p2 was tried
+first, and the limiter bench rated it 6.6 V at its start, with node2 empty and
+tap_p2 charged. The same wake then held 13.73 V at tt_cold_low_supply and 13.76 V at
+ss_cold, where it now runs through, with tap_p2 dipping to 5.41 V at the step. The
+limiter bench stops with a timestep too small at a phase edge since C_H (6.3 ms at
+tt, 11.1 ms at ss_hot, 6.3 ms at ff_cold), also with steps of at most 20 us and with
+sides of 8 to 16 um at tt, so it gives no figures now. The macro benches run through.
+
 Cathode capacitor with trapezoidal steps
 ----------------------------------------
 

@@ -17,6 +17,7 @@ capacitor_cell mp_cap_4 4
 capacitor_cell mp_cap_5 5
 capacitor_cell mp_cap_22 22
 capacitor_cell mp_cap_38 38
+capacitor_cell mp_cap_12 12
 
 # NMOS in the substrate below, PMOS in n-wells at vddl and vdd above
 proc mp_shift_in {} {
@@ -257,6 +258,21 @@ proc mp_release {} {
     finish mp_release
 }
 
+# C_H, the MIM from node2 to vdd, alone in its leaf: top plate at top, bottom at bottom
+proc mp_hold {} {
+    begin mp_hold
+    set ::channels {
+        plates {top bottom}
+    }
+    channel plates 0
+    set ::pins(top) {}
+    set ::pins(bottom) {}
+    capacitor mp_cap_12 9 0.3 top plates bottom plates
+    route {}
+    foreach {net channel} {top plates bottom plates} { port_label $net $channel }
+    finish mp_hold
+}
+
 # Leaves are stacked bottom up, each stack with a corridor of met3 spines on its
 # left, to which every port track is carried on met2. Nets whose spines do not
 # overlap in y share a column. Nets of more than one stack and the supplies keep
@@ -358,6 +374,7 @@ mp_limiter mp_limiter_isolated 1
 mp_diode
 mp_diode_tied
 mp_release
+mp_hold
 
 # wells of different nets and deep n-wells need 4.5 um between leaves
 set leaf_gap 5.0
@@ -377,7 +394,7 @@ mp_core {
     {
         up3b mp_shift_up {in sel3_d2 inb sel3_d2b out sel3 outb sel3b bot vdd mid tap_p2 top tap_p3 bot_body vss mid_body tap_p2}
         limit1 mp_limiter {a phi1 b phi2 sel sel1 node node1 lo vss hi vdd body vss hold sel2_d1b keep vdd}
-        limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold sel3_d2b keep vdd}
+        limit2 mp_limiter {a fly1a b fly1b sel sel2 node node2 lo vdd hi tap_p2 body vss hold tap_p2 keep vdd}
         limit3 mp_limiter_isolated {a fly2a b fly2b sel sel3 node node3 lo tap_p2 hi tap_p3 body tap_p2 hold tap_p3 keep tap_p3}
     }
     {
@@ -385,6 +402,7 @@ mp_core {
         block2 mp_diode {anode node2 cathode node3 well well2 rail node2 out spare2 low vdd mid tap_p2 midb tap_p2 top node2 tie tap_p3 tieb tap_p3 vss vss}
         block3 mp_diode_tied {anode node3 cathode electrode}
         release mp_release {rel rel relb relb phi1 phi1 phi2 phi2 electrode electrode vdd vdd vss vss}
+        hold2 mp_hold {top node2 bottom vdd}
     }
 }
 quit -noprompt

@@ -19,14 +19,23 @@ xup3b sel3_d2 sel3_d2b sel3 sel3b vdd tap_p2 tap_p3 vss tap_p2 mp_shift_up
 * limiter cells, clocked in their own domains
 * Cell 1 dumps in phi2, about 50 ns after cells 2 and 3 dump on the pump edge, so
 * node1 is held at vdd whenever select 2 is up. Left floating, it rose with node2
-* through D1 and forward-biased the drain of S_P1. node2 is held at tap_p2 while
-* select 3 is up for the same reason, because node3 lifted it up to 0.38 V above
-* tap_p2 once cell 3 ran.
+* through D1 and forward-biased the drain of S_P1. That hold is on the supply.
+* node2 has no hold at tap_p2, whose hold input is tied off, because a static switch
+* there joins tap_p2 to an electrode still below it through D2 and D3 at the step to
+* select 3, with no limiter between them. Cell 2 keeps running under select 3, so it
+* holds node2 at tap_p2 by its own charge per cycle.
 * The NMOS of cell 2 sit in the substrate, so its stack nodes are kept at vdd, not at
 * tap_p2, to stay within 5.5 V of their body.
 xlimit1 phi1 phi2 sel1 node1 vss vdd vss sel2_d1b vdd mp_limiter
-xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss sel3_d2b vdd mp_limiter
+xlimit2 fly1a fly1b sel2 node2 vdd tap_p2 vss tap_p2 vdd mp_limiter
 xlimit3 fly2a fly2b sel3 node3 tap_p2 tap_p3 tap_p2 tap_p3 tap_p3 mp_limiter
+* C_H, 12 x 12 um, about 0.3 pF: each dump of cell 3 steps node3 and D2's well on the
+* pump edge, before cell 2 dumps, and D2's well capacitor carries the step onto node2.
+* Without C_H node2 rose 0.34 V above tap_p2 in the stress run at tt (0.63 V in the
+* limiter bench), and with it at most 0.14 V. Its bottom plate is on vdd, because
+* node2 spans 0 to tap_p2 and so stays within one VDD of vdd, where a plate on tap_p2
+* would see up to 6.9 V once node2 has followed a released electrode down.
+xhold2 node2 vdd sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
 
 * blocking chain
 * The first dump of cell 2 lifts node2 past node1 by up to a threshold within a few

@@ -225,7 +225,7 @@ simulated.
 | clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time, crossing near mid-rail) and phi1 and phi2 (non-overlapping by 37 to 65 ns, each rising through a res_high_po into its own MIM, both low while stopped) |
 | pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2; each output PMOS in its own n-well held at the higher of its flying node and tap |
 | pump_neg | the mirror, reaching tap_n1 and tap_n2; each output NMOS in its own isolated p-well held at the lower of its terminals, over a deep n-well at vss; the stage-1 input PMOS in an n-well at vdd |
-| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2 at tap_p2 while select 3 is up |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2, held at tap_p2 under select 3 by cell 2 alone, has 0.3 pF of C_H to vdd |
 | muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
 Every well and deep n-well junction of the drawn cores is a kit diode instance in
@@ -266,7 +266,7 @@ are given beside their junction instances in spice/muxn.spice.
 Each leaf of muxp is drawn by its own procedure in layout/muxp.tcl, with its devices in
 rows, met2 channels between them, met3 spines on its left and its pins at the left ends
 of its met2 tracks. The leaves stand in three stacks: the four input shifters with xup2
-and xup3a, then xup3b and the three limiter cells, then D1, D2, D3 and the release path.
+and xup3a, then xup3b and the three limiter cells, then D1, D2, D3, the release path and C_H.
 Every pin is carried left on met2 to a met3 spine of its net in a corridor left of its
 stack, and nets of more than one stack meet on met2 buses below the stacks. Leaves and
 stacks stand 5 um apart, which clears the 4.5 um that a deep n-well needs from an
@@ -285,7 +285,8 @@ substrate. The MIM capacitors lie over the rows of their own leaf: C_P of each l
 (22 x 22 um) between cp and the cell's lo, the 4 x 4 um capacitors of each input
 shifter between its outputs and vss, the 5 x 5 um capacitors of D1 and D2 between well
 and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
-vss, so none spans more than one VDD. The limiter cells and the release path
+vss, so none spans more than one VDD. C_H (12 x 12 um, node2 to vdd) has a leaf of
+its own with no devices under it. The limiter cells and the release path
 bring the gates of both rows to the middle channel, so their NMOS and PMOS are placed
 apart in x. M16 of each limiter cell is 1 um wide and the other PMOS of its row are
 0.42 um, so the n-well of cells 1 and 2 ends 0.5 um above M16 and the deep n-well of
@@ -313,8 +314,8 @@ same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
-| pair_core | 344.59 x 123.20 | 42453 | no violation | 255 devices and 25 ports match |
-| muxp_core | 211.04 x 119.01 | 25116 | no violation | 142 devices and 19 ports match |
+| pair_core | 344.59 x 123.20 | 42453 | no violation | 256 devices and 25 ports match |
+| muxp_core | 211.04 x 119.01 | 25116 | no violation | 143 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
 | mp_shift_in | 17.92 x 11.37 | 204 | no violation | 8 devices and 6 ports match |
 | mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
@@ -324,6 +325,7 @@ same way, each alone in a configuration of kind analog that is not kept.
 | mp_diode | 21.80 x 13.24 | 289 | no violation | 7 devices and 12 ports match |
 | mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
 | mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
+| mp_hold | 15.50 x 12.40 | 192 | no violation | C_H alone, with no subcircuit of its own in the schematic; matched in muxp_core and pair_core |
 
 ### Extracted core
 
@@ -381,6 +383,23 @@ Pair b's preload in the actuate bench no longer settles (6.5 mV/ms), so no distu
 is given, and the planted fault s1_gate_electrode_side patches the schematic only. The
 macro rows therefore stay on the schematic until the tracks are separated or shielded,
 and the extracted_core row of signoff/pending stays open.
+
+Both pairs woken together from zero and then held at 2 kHz (benches/wake_hold.sp) is
+run on the extracted cores at the two corners where the main job is most at risk,
+slow transistors and typical transistors each at 3.135 V and 0 C
+(sweeps/wake_extracted.toml, `make wake-extracted`, outside CI), against the 12 V of
+the held-differential row. Each figure below is from a single run of that bench on the
+design of this description, with trapezoidal steps of at most 1 us.
+
+| Corner | Held differential, lower pair (V) | tap_p2 at the end (V) | tap_p3 at the end (V) |
+|---|---|---|---|
+| ss, 3.135 V, 0 C | 13.76 | 6.01 | 8.75 |
+| tt, 3.135 V, 0 C | 13.73 | 5.97 | 8.67 |
+
+At typical transistors select 3 closes at 14.5 ms with both positive electrodes at
+3.0 V, because a dwell of 16 cycles is shorter than the limiter's time constant, and
+tap_p2 dips from 5.83 to 5.41 V and recovers. The same run with both cores from their
+schematic holds 13.88 V. The mean over the last millisecond at 42 ms is given.
 
 With the sequencer of this description, second_negative and negative_open on the
 extracted cores at tt read -1.65 and -1.81 VDD, against -1.65 and -1.82 VDD on the
@@ -475,9 +494,10 @@ signoff/pending, which the test command prints.
 | `make reset-test` | the reset testbench of the sequencer in Icarus, which signoff runs as the reset bench |
 | `make test` | the layout, the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/ (hvgm.toml and pair_core.toml), and the pending list |
 | `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
-| `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner |
+| `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner; the limiter bench stops with a timestep too small at a phase edge at tt, ss_hot and ff_cold since C_H was added to muxp, and gives no figures |
 | `make layout` | draws muxn_core, the muxp leaves, muxp_core and pair_core in Magic (build/layout/), and the picture doc/pair_core.png |
 | `signoff sim sweeps/extracted.toml BENCH --corner C` | outside CI: a macro bench on the extracted pair cores |
+| `make wake-extracted` | outside CI: both pairs woken together from zero and held at 2 kHz on the extracted pair cores, slow and typical transistors at 3.135 V and 0 C (sweeps/wake_extracted.toml), figures in build/wake_extracted/ |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
