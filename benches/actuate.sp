@@ -12,12 +12,12 @@ xsequencer clock reset_n enable target_a1 target_a0 target_b1 target_b0 negative
 + sequenced_b1 sequenced_b2 sequenced_b3 sequenced_release_b sequenced_ground_b sequenced_negative_b vddl 0
 + sequencer_io dwell={dwell_cycles} release_time={release_cycles}
 * Pair b starts near its settled level at each locked corner, from 40 ms static holds
-* and, at ff_cold, short runs of this bench. A held electrode settles against its own
-* leakage with a time constant of tens of milliseconds, so a preload that suits tt left
-* it moving by 2 to 9 mV/ms at the other corners. The corner is told apart by vdd and
-* temperature, and the preload is switched onto the electrodes for the first
-* microsecond only.
-.param pos_cold={vdd < 3.2 ? 3*vdd-1.015 : vdd > 3.4 ? 3*vdd-1.62 : 3*vdd-1.2}
+* and, at ss_cold and ff_cold, short runs of this bench. A held electrode settles
+* against its own leakage with a time constant of tens of milliseconds, so a preload
+* that suits tt left it moving by 2 to 9 mV/ms at the other corners. The corner is
+* told apart by vdd and temperature, and the preload is switched onto the electrodes
+* for the first microsecond only.
+.param pos_cold={vdd < 3.2 ? 3*vdd-1.045 : vdd > 3.4 ? 3*vdd-1.62 : 3*vdd-1.2}
 .param pos_hot={vdd < 3.2 ? 3*vdd-0.991 : 3*vdd-1.2}
 .param neg_cold={-2*vdd+0.45}
 .param neg_hot={vdd < 3.2 ? -2*vdd+0.27 : -2*vdd+0.45}

@@ -701,6 +701,26 @@ limiter bench stops with a timestep too small at a phase edge since C_H (6.3 ms 
 tt, 11.1 ms at ss_hot, 6.3 ms at ff_cold), also with steps of at most 20 us and with
 sides of 8 to 16 um at tt, so it gives no figures now. The macro benches run through.
 
+Wake at ff_cold stops at 0.6 ms since the hold of node2 was replaced
+-----------------------------------------------------------------------
+
+With the hold of node2 replaced by C_H, the locked wake run from zero at ff_cold
+stopped with a timestep too small at 0.600034 ms, 34 ns after a falling clock edge,
+with set, set_n, early_a and early_b of clock_gen halfway through an ordinary edge. It
+ran to t90 21.1 ms before. C_H of 10, 11 and 13 um sides, the hold kept beside C_H,
+and the hold removed without C_H each stopped at the same point, though none of them
+acts at that time. A 1e12 Ohm shunt from every node to ground (rshunt) let the run
+through at ff_cold, tt, ss_hot and ff_hot, but the final held differential fell to 8.1
+to 10.7 V, against about 15 V, so it was not kept. The start-up row is now measured at
+tt, ss_hot and ff_hot, where the ff_hot run finished within its time-out for the first
+time in eight runs.
+
+In the actuate bench pair b's differential now fell by 1.01 mV/ms before the ramp at
+ss_cold, over the 1 mV/ms that the disturbance figure needs, because the held level
+moved with the hold. Its preload at ss_cold is now 3 VDD - 1.045 V, from short runs of
+the bench (1.03 V gave -0.87 mV/ms and 1.045 V gave -0.70 mV/ms), and the disturbance
+there is 26.8 mV.
+
 Cathode capacitor with trapezoidal steps
 ----------------------------------------
 

@@ -41,11 +41,9 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 2644 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on the circuits and RTL of this description. The wake run at ff_hot did not
-finish within its 35-minute time-out there, as in four runs before it, so that corner
-gives no start-up figure (the run before the last repairs of muxp and clock_gen gave
-21.3 ms). The core of a pair is drawn (see Layout), and
+cores, empty HOME, no other load, 3299 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on the circuits and RTL of this description. The wake run at ff_hot finished within its 35-minute time-out there,
+which it had not in the seven whole runs before it. The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
 extracted cores), so no figure in this table is from an extracted netlist, and the model
 is not built yet, so none is from the model. signoff/pending lists every row that is not
@@ -53,15 +51,15 @@ met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| held differential (V) | at least 12 | 14.43 | 13.54 | 13.77 | 15.07 | 15.15 | latch |
-| ripple (mV) | at most 100 | 21.2 | 21.1 | 24.1 | 18.8 | 17.2 | latch |
+| held differential (V) | at least 12 | 14.43 | 13.54 | 13.77 | 15.07 | 15.14 | latch |
+| ripple (mV) | at most 100 | 21.2 | 21.1 | 24.0 | 18.7 | 17.2 | latch |
 | latch power (nW) | at most 1000 at tt (stretch 400) | 47.2 | | | | | latch |
-| actuate time (ms) | at most 25 | 12.0 | 12.0 | 11.6 | 12.2 | 11.8 | actuate |
-| disturbance (mV) | at most 200 | 76.0 | 28.5 | 37.3 | 255.2 | 101.0 | actuate |
-| start-up t90 (ms) | at most 25 | 20.5 | none | 19.8 | 21.1 | none | wake |
+| actuate time (ms) | at most 25 | 12.8 | 12.6 | 12.2 | 13.2 | 12.8 | actuate |
+| disturbance (mV) | at most 200 | 55.5 | 26.8 | 37.6 | 218.5 | 102.5 | actuate |
+| start-up t90 (ms) | at most 25 | 21.3 | none | 20.5 | none | 21.5 | wake |
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.02 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
 | device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
-| device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | -0.44 | none | wake |
+| device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | none | -0.40 | wake |
 | device ratings, held reset (V) | at least 0 | -0.38 | -0.42 | -0.33 | -0.37 | -0.31 | stress_reset |
 | negative electrodes 4 ms after a second negative switch (VDD) | at most -1.2 | -1.65 | -1.64 | -1.68 | -1.63 | -1.65 | second_negative |
 | negative electrode 4 ms after the other pair's switch opens (VDD) | at most -1.2 | -1.82 | -1.79 | -1.84 | -1.80 | -1.84 | negative_open |
@@ -70,12 +68,15 @@ A held differential is given only while every electrode still rises over the 2 m
 window, so each is a lower bound. The disturbance is given only where pair b moves by
 at most 1 mV/ms before the ramp. Pair b is preloaded near its settled level at each
 corner, because a held electrode settles against its own leakage with a time constant
-of tens of milliseconds. Settled that way, pair b rises by 255 mV at ff_cold while pair
+of tens of milliseconds. Settled that way, pair b rises by 218 mV at ff_cold while pair
 a ramps, over the limit. It is also missed at ff_hot when pair b is still charging as
 pair a is asked, measured over the 25 ms after the request against the same run with
 pair a never asked. The wake run from zero stops with a timestep too small at
-ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen), so neither t90 nor
-its rating is measured there. The worst devices are the first-edge junctions of the
+ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen) and at ff_cold at
+0.6 ms (set of clock_gen, halfway through an ordinary clock edge), so neither t90 nor
+its rating is measured there. At ff_cold it ran through to 21.1 ms before the hold of
+node2 in muxp was replaced; the attempts to let it through are in the design
+failures. The worst devices are the first-edge junctions of the
 pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos stage 1 at
 the first edges from zero), D2 of muxp at the step to select 3, the first edge of
 limiter cell 2, and D3 of muxp as the held-reset run starts its release at ss_cold. Two of the twelve mismatch samples at 3.135 V
