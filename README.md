@@ -41,9 +41,10 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 3299 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on the circuits and RTL of this description. The wake run at ff_hot finished within its 35-minute time-out there,
-which it had not in the seven whole runs before it. The core of a pair is drawn (see Layout), and
+cores, empty HOME, no other load, 3310 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on the circuits and RTL of this description. The wake run at ff_hot finished
+within its 35-minute time-out there and in the whole run before it, which it had not
+in the seven whole runs before those. The core of a pair is drawn (see Layout), and
 the macro on the extracted cores is a separate run outside CI (see Macro on the
 extracted cores), so no figure in this table is from an extracted netlist, and the model
 is not built yet, so none is from the model. signoff/pending lists every row that is not
@@ -109,12 +110,16 @@ bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 ### CPU time
 
-Each run is one ngspice thread with KLU. The table below gives each run's time from
-its deck to its last log line in the whole run of the Results section (`run-times`
-over build/signoff/hvgm and build/signoff/pair_core), with eight runs at once on 8
-cores and no other load. The wake run at ss_cold stops at 0.3 ms, and the one at
-ff_hot was stopped at its time-out. Its log has no line after the operating point, so
-`run-times` counts it as nothing, and its 35 minutes are added to the total by hand.
+Each run is one ngspice thread with KLU. The whole run of the Results section took
+387 CPU-minutes counted by `run-times` over build/signoff/hvgm and
+build/signoff/pair_core, with no time-out: actuate 51.2, latch 5.8, negative_open 39.3,
+negpeak 12.6, second_negative 30.6, stress 94.3, stress_reset 97.3, wake 49.1 and
+pair_negpeak 6.6. The table below gives each run's time from its deck to its last log
+line in an earlier whole run, on the design before C_H replaced the hold of node2 in
+muxp, with eight runs at once on 8 cores and no other load. In that run the wake run
+at ss_cold stopped at 0.3 ms, and the one at ff_hot was stopped at its time-out. Its
+log has no line after the operating point, so `run-times` counts it as nothing, and its
+35 minutes are added to the total by hand.
 The minutes at tt are read from the times of each run's command and last log file. The
 whole run before it, without second_negative and negative_open and with the same
 figures in every other row, took 2790 s and 277 CPU-minutes on the same machine, with
