@@ -174,8 +174,9 @@ supply end against each temperature end, slow transistors at high supply and col
 fast at low supply and hot, and the passives against the transistors (ss with low R
 and C, ff with high). The figures below are from that run, on the schematic, with the
 limiter keepers, input shifter capacitors, pump wells and clock sampler of the Results
-section, but before the D1 well tie of muxp, the phase parking of clock_gen and device
-bypass in the latch bench, which were not rerun there.
+section, but before the D1 well tie of muxp, the phase parking of clock_gen, device
+bypass in the latch bench and C_H of muxp, which were not rerun there. The limiter
+bench has stopped with a timestep too small since C_H was added.
 
 | Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) | D1 / D2 well forward in the limiter bench (V) |
 |---|---|---|---|---|---|---|---|---|---|
