@@ -20,18 +20,13 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-* Trapezoidal steps of at most 1 us. With Gear, or with steps of up to 20 us, the run
-* from zero stopped at ss_cold with a timestep too small at a logic input node.
+* Trapezoidal steps of at most 1 us, because this bench rates no device (the rated
+* benches use Gear).
 .tran 1u {t_stop} 0 1u
 .control
 save v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(run)
-save v(select_a1) v(select_a2) v(select_a3) v(select_b3)
-save v(xhvgm.tap_p2) v(xhvgm.tap_p3) v(xhvgm.tap_n1) v(xhvgm.tap_n2)
-save v(xhvgm.fly1a) v(xhvgm.fly1b) v(xhvgm.fly2a) v(xhvgm.fly2b) v(xhvgm.phase_a)
-save v(xhvgm.node3_a) v(xhvgm.node3_b) v(xhvgm.well2_a) v(xhvgm.well2_b)
-save i(vvdd)
+save v(xhvgm.tap_p2) v(xhvgm.tap_p3)
 run
-write wake_hold.raw
 
 * the sequencer must have raised run, or the co-simulation did not load
 meas tran run_rise when v(run)=0.9 rise=1

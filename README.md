@@ -110,38 +110,31 @@ bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 ### CPU time
 
-Each run is one ngspice thread with KLU. The whole run of the Results section took
-387 CPU-minutes counted by `run-times` over build/signoff/hvgm and
-build/signoff/pair_core, with no time-out: actuate 51.2, latch 5.8, negative_open 39.3,
-negpeak 12.6, second_negative 30.6, stress 94.3, stress_reset 97.3, wake 49.1 and
-pair_negpeak 6.6. The table below gives each run's time from its deck to its last log
-line in an earlier whole run, on the design before C_H replaced the hold of node2 in
-muxp, with eight runs at once on 8 cores and no other load. In that run the wake run
-at ss_cold stopped at 0.3 ms, and the one at ff_hot was stopped at its time-out. Its
-log has no line after the operating point, so `run-times` counts it as nothing, and its
-35 minutes are added to the total by hand.
-The minutes at tt are read from the times of each run's command and last log file. The
-whole run before it, without second_negative and negative_open and with the same
-figures in every other row, took 2790 s and 277 CPU-minutes on the same machine, with
-each bench taking 5 to 45 % more CPU time than in this run. The whole run after it, on
-a commit that changed documents and a testbench message only, gave the same figure in
-every row and took 4077 s and 506 CPU-minutes (471 counted by `run-times` and the 35
-of the ff_hot wake time-out), each bench taking 1.6 to 2.2 times the CPU time in the
-table, on a machine of the same kind with no other load.
+Each run is one ngspice thread with KLU. The table below gives each run's time from
+its deck to its last log line in the whole run of the Results section (3310 s on
+8ae9028, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+runs at once on 8 cores and no other load. The minutes at tt are read from the times
+of each run's command and last log file. The wake runs at ss_cold and ff_cold stop at
+0.3 and 0.6 ms, and no run reached its time-out. Earlier whole runs on the design
+before C_H replaced the hold of node2 took 2790 s and 277 CPU-minutes (without
+second_negative and negative_open), 2644 s and 285 CPU-minutes (the wake at ff_hot
+stopped at its 35-minute time-out, added by hand), and 4077 s and 506 CPU-minutes, on
+machines of the same kind; this machine ran each bench 1.6 to 2.2 times slower in the
+last of them than in the second.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 | 0.6 to 0.7 | 3.3 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 8.3 |
-| actuate | 29 ms at 5 kHz | 5 | 5.9 | 5.6 to 6.4 | 29.5 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 9.8 | 0.0 to 10.0, and ff_hot stopped at 35 | 63.9 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 12.4 | 12.0 to 13.5 | 62.8 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 12.2 | 12.1 to 14.3 | 65.6 |
-| second_negative | 20 ms at 5 kHz | 5 | 4.1 | 4.1 to 4.7 | 22.1 |
-| negative_open | 27 ms at 5 kHz | 5 | 5.3 | 4.6 to 5.4 | 24.8 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.4 (a run) | 0.4 to 0.5 | 4.3 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.1 | 1.1 to 1.3 | 5.8 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.4 (a run) | 0.3 to 0.5 | 12.6 |
+| actuate | 29 ms at 5 kHz | 5 | 10.4 | 9.9 to 10.6 | 51.2 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 16.3 | 0.3 to 16.3 | 49.1 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 18.7 | 18.6 to 19.3 | 94.3 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 18.7 | 18.5 to 21.4 | 97.3 |
+| second_negative | 20 ms at 5 kHz | 5 | 6.2 | 5.9 to 6.4 | 30.6 |
+| negative_open | 27 ms at 5 kHz | 5 | 8.1 | 6.7 to 8.8 | 39.3 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.7 (a run) | 0.6 to 0.9 | 6.6 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.2 s | 0.0 |
-| all | | | | | 285 |
+| all | | | | | 387 |
 
 That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
 2-core machine needs to land within its 120 minutes. A clock edge costs about 100
