@@ -8,8 +8,9 @@ row or test that covers it. Rows 1 to 9 come from the first review, rows 10 to 1
 from the second, rows 14 to 27 from the review of the first cut, which read
 its netlists, benches, stress script and sequencer and ran them at tt, row 28
 from a later reading of the sequencer, row 29 from a run of the macro with the
-two pairs asked a cycle apart, and row 30 from a wake of both pairs on the extracted
-cores at low supply and cold.
+two pairs asked a cycle apart, row 30 from a wake of both pairs on the extracted
+cores at low supply and cold, and row 31 from the block benches at the crossed
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -268,3 +269,10 @@ cores at low supply and cold.
      - high
      - Cell 2 alone holds node2; C_H to vdd absorbs node3's kick.
      - wake_hold (outside CI)
+   * - 31
+     - At slow NMOS, fast PMOS and 0 C, D1's rail driver crowbarred tap_p2 into
+       vdd while sel2b waited at vdd + VTP, so xup2 never flipped and tap_p2
+       collapsed.
+     - high
+     - The rail driver's NMOS is 0.42 / 4.
+     - limiter_held_crossed (make crossed)

@@ -697,9 +697,10 @@ um MIM from node2 to vdd (C_H) brings that to 0.14 V. A plate on tap_p2 was trie
 first, and the limiter bench rated it 6.6 V at its start, with node2 empty and
 tap_p2 charged. The same wake then held 13.73 V at tt_cold_low_supply and 13.76 V at
 ss_cold, where it now runs through, with tap_p2 dipping to 5.41 V at the step. The
-limiter bench stops with a timestep too small at a phase edge since C_H (6.3 ms at
-tt, 11.1 ms at ss_hot, 6.3 ms at ff_cold), also with steps of at most 20 us and with
-sides of 8 to 16 um at tt, so it gives no figures now. The macro benches run through.
+limiter bench stopped with a timestep too small at a phase edge once C_H was in (6.3
+ms at tt, 11.1 ms at ss_hot, 6.3 ms at ff_cold), also with steps of at most 20 us and
+with sides of 8 to 16 um at tt, until its solver was changed (below). The macro
+benches ran through.
 
 Wake at ff_cold stops at 0.6 ms since the hold of node2 was replaced
 -----------------------------------------------------------------------
@@ -720,6 +721,45 @@ ss_cold, over the 1 mV/ms that the disturbance figure needs, because the held le
 moved with the hold. Its preload at ss_cold is now 3 VDD - 1.045 V, from short runs of
 the bench (1.03 V gave -0.87 mV/ms and 1.045 V gave -0.70 mV/ms), and the disturbance
 there is 26.8 mV.
+
+Limiter bench stopped under KLU
+-------------------------------
+
+At the stop at tt every node of the limiter bench had moved by less than 2 mV over the
+last ten timepoints, and phi1, the node named, was within 4 uV of 0 V, just after
+phi2 had risen. Gear with itl4=100, with chgtol=1e-16 or with reltol=1e-4 stopped in
+the same way at a phase edge between 5.9 and 6.3 ms. Trapezoidal steps, abstol=1e-10 or 1e-11,
+and the Sparse 1.3 solver in place of KLU ran through. Trapezoidal steps gave a
+body-to-source reverse margin of -0.27 V where Gear gives 0.55 V, so the deck keeps
+Gear and now uses Sparse 1.3 with the default tolerances. At tt it agrees
+with KLU at abstol=1e-11 within 0.1 % on the held level and the charge per cycle,
+3 % on the tap currents and 6 mV on every stress margin. Sparse 1.3 did not clear the
+wake stops at ss_cold (0.3 ms) or ff_cold (0.6 ms): they stopped at the same times.
+
+Step to select 2 collapsed tap_p2 with slow NMOS and fast PMOS, cold
+---------------------------------------------------------------------
+
+At the crossed corner sf, 3.135 V, 0 C (``make crossed``), the limiter bench held the
+electrode at 1.13 V at target 3, against 8.72 V with fs at the same supply and
+temperature. At the step to select 2 (3.45 ms) tap_p2 fell from 6.04 V to 4.24 V
+within 50 us and to 4.1 V after, and stayed there. xup2 had not flipped. Its writer
+had pulled sel2b down to 4.45 V, vdd plus a PMOS threshold, where sel2b waits until
+sel2 rises through its 0.42 / 20 keeper, and that keeper carried 43 nA. At 4.45 V
+sel2b held both devices of D1's rail driver on, and the 1 / 0.5 NMOS carried 8.5 uA
+from tap_p2 into vdd 0.7 us after the edge, through the rail PMOS and through the tie
+and the rail switch. tap_p2 fell faster than sel2 rose and the keeper lost its drive.
+sel2 was left floating at 2.4 V and sel2b near tap_p2, and at the end of the hold the
+muxp still drew 40 to 65 nA from tap_p2. The crossings had last been run before D1's tie and rail driver were added.
+
+The rail driver's NMOS is now 0.42 / 4, about a twentieth of the current at the same
+gate drive. With 1 / 1 or 1 / 2 the same run held 8.46 V, as it did with 0.42 / 2, 4
+and 8. The limiter bench now holds 8.46 V at sf, 0 C and at least 8.45 V at every
+crossed corner, and the row limiter_held_crossed of the crossed corners (at least 6 V)
+keeps the case; it misses at 1.13 V without the change. The leaf mp_diode is 3.5 um
+wider and still fits its stack, so the outline of pair_core did not change. At sf,
+0 C the wake run from zero stops with a timestep too small at 0.4 ms (gate of
+clock_gen), with and without the change, so this step was not run on the whole macro
+from zero there.
 
 Cathode capacitor with trapezoidal steps
 ----------------------------------------

@@ -192,7 +192,7 @@ proc mp_diode {} {
     set mid_right [expr {$mid_tap + 0.67}]
     rect nwell [expr {$mid_left - 0.5}] -0.5 $mid_right 1.5
 
-    set x [strip n [expr {$mid_right + 2.5}] 0 1 {out {0.5 midb} low} down gates drains]
+    set x [strip n [expr {$mid_right + 2.5}] 0 0.42 {out {4 midb} low} down gates drains]
     tap p [expr {$x + 0.8}] 0 1 vss drains up
 
     capacitor mp_cap_5 5.5 7.5 well drains anode drains

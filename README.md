@@ -164,34 +164,38 @@ The locked corners pair slow transistors with low supply and fast with high. The
 shortest bench of each block was also run once, outside CI, at the crossings that the
 specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
 supply end against each temperature end, slow transistors at high supply and cold,
-fast at low supply and hot, and the passives against the transistors (ss with low R
-and C, ff with high). The figures below are from that run, on the schematic, with the
-limiter keepers, input shifter capacitors, pump wells and clock sampler of the Results
-section, but before the D1 well tie of muxp, the phase parking of clock_gen, device
-bypass in the latch bench and C_H of muxp, which were not rerun there. The limiter
-bench has stopped with a timestep too small since C_H was added.
+fast at low supply and hot, and the passives against the transistors. The figures
+below are from that run, on the schematic, with D1's rail driver at its 0.42 / 4
+NMOS in the latch and limiter benches (pump and negpeak hold no muxp). The limiter bench
+drives one muxp through its three taps from ideal taps at 2 and 3 VDD behind 50 MOhm,
+and its held level is the row limiter_held_crossed, at least 6 V.
 
-| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | release (cycles) | largest Vds in the limiter bench (V) | D1 / D2 well forward in the limiter bench (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| sf, 3.135 V, 0 C | 13.53 | 19.6 | 39.9 | 0.80 | 8.94 | -5.91 | 17.75 | 9.40 | 0.66 / 0.71 |
-| sf, 3.465 V, 70 C | 14.99 | 11.0 | 126.3 | 0.95 | 9.89 | -6.41 | 19.75 | 10.39 | 0.58 / 0.59 |
-| fs, 3.135 V, 0 C | 13.54 | 21.6 | 40.0 | 0.90 | 8.95 | -5.91 | 19.75 | 9.40 | 0.55 / 0.57 |
-| fs, 3.465 V, 70 C | 15.27 | 24.0 | 62.8 | 1.06 | 9.90 | -6.54 | 22.75 | 10.37 | 0.39 / 0.53 |
-| ss, 3.465 V, 0 C | 15.11 | 19.2 | 53.6 | 0.91 | 9.96 | -6.59 | 17.75 | 10.39 | 0.64 / 0.69 |
-| ff, 3.135 V, 70 C | 13.56 | 21.9 | 64.6 | 0.97 | 8.88 | -5.80 | 20.75 | 9.39 | 0.46 / 0.51 |
-| ss, low R and C, 3.135 V, 0 C | 13.39 | 17.9 | 35.2 | 0.96 | 8.89 | -5.87 | 20.75 | 9.40 | 0.62 / 0.67 |
-| ff, high R and C, 3.465 V, 70 C | 15.35 | 21.1 | 96.5 | 0.90 | 9.94 | -6.53 | 18.75 | 10.38 | 0.41 / 0.53 |
+| Corner | held (V) | ripple (mV) | latch power (nW) | negpeak (uA) | tap_p3 (V) | tap_n2 (V) | limiter held (V) | release (cycles) | largest Vds in the limiter bench (V) | D1 / D2 well forward in the limiter bench (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf, 3.135 V, 0 C | 13.54 | 19.4 | 39.6 | 0.81 | 8.94 | -5.91 | 8.46 | 18.75 | 9.40 | 0.15 / 0.72 |
+| sf, 3.465 V, 70 C | 15.00 | 10.5 | 127.0 | 0.95 | 9.88 | -6.40 | 9.61 | 20.75 | 10.39 | 0.19 / 0.64 |
+| fs, 3.135 V, 0 C | 13.55 | 21.3 | 39.8 | 0.90 | 8.94 | -5.91 | 8.72 | 19.75 | 9.40 | 0.16 / 0.58 |
+| fs, 3.465 V, 70 C | 15.34 | 20.8 | 61.2 | 1.06 | 9.90 | -6.54 | 9.87 | 29.75 | 10.37 | 0.19 / 0.58 |
+| ss, high R and C, 3.465 V, 0 C | 15.12 | 19.0 | 53.6 | 0.92 | 9.96 | -6.59 | 9.55 | 18.75 | 10.39 | 0.19 / 0.76 |
+| ff, low R and C, 3.135 V, 70 C | 13.60 | 20.7 | 64.4 | 0.98 | 8.88 | -5.79 | 8.78 | 21.75 | 9.39 | 0.15 / 0.56 |
+| ss, low R and C, 3.135 V, 0 C | 13.39 | 18.5 | 35.1 | 0.96 | 8.89 | -5.86 | 8.46 | 21.75 | 9.40 | 0.16 / 0.67 |
+| ff, high R and C, 3.465 V, 70 C | 15.36 | 20.6 | 96.5 | 0.90 | 9.94 | -6.52 | 9.83 | 20.75 | 10.38 | 0.21 / 0.63 |
 
-No block stopped working at a crossed corner, and the held differential, ripple and
-peak negative-side current meet their limits at every one. The latch power is a row
-at typical only and is listed for reference. The release takes at most 22.75 cycles,
-inside the sequencer's minimum of 32. The limiter bench drives ideal taps at 3 VDD, so
-its largest Vds (10.39 V) is above what the pump delivers. What failed there is what
-fails at the locked corners: the wells of D1 and D2 lag each limiter step by 0.39 to
-0.71 V, beyond the 0.3 V forward limit, which stays open on the device-rating rows.
-The electrode no longer stands above node3 after its select opens at the cold
-crossings (it did by up to 1.78 V before the limiter keepers were repaired); D3's
-well is at most 0.27 V forward (ff with high R and C).
+What failed there: with sf at 3.135 V and 0 C the limiter bench held 1.13 V, because
+at the step to select 2 D1's rail driver, with a 1 / 0.5 NMOS, crowbarred tap_p2 into
+vdd while sel2b waited at vdd plus a threshold for xup2 to flip, and tap_p2 collapsed
+before it did (Design failures, "Step to select 2 collapsed tap_p2 with slow NMOS and
+fast PMOS, cold"). With the 0.42 / 4 NMOS every crossing holds at least 8.45 V there. The held differential, ripple and peak negative-side current meet their
+limits at every crossing. The latch power is a row at typical only and is listed for
+reference. The release takes at most 29.75 cycles (fs at 3.465 V and 70 C, where it
+took 22.75 in the run before D1's tie and C_H), inside the sequencer's minimum of 32. The
+limiter bench's taps stand at 3 VDD, so its largest Vds (10.39 V) is above what the
+pump delivers. What still fails is what fails at the locked corners: the wells of D1
+and D2 lag each limiter step, D2's by 0.56 to 0.76 V, beyond the 0.3 V forward limit,
+which stays open on the device-rating rows. D3's well is at most 0.24 V forward (ff
+with high R and C). The whole macro was not run at the crossings: the wake run from
+zero stops with a timestep too small at 0.4 ms at sf, 3.135 V, 0 C, as it does at the
+cold locked corners.
 
 ## Operating conditions
 
@@ -322,7 +326,7 @@ same way, each alone in a configuration of kind analog that is not kept.
 | mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
 | mp_limiter | 33.99 x 22.40 | 761 | no violation | 18 devices and 9 ports match |
 | mp_limiter_isolated | 36.04 x 22.40 | 807 | no violation | 18 devices and 9 ports match |
-| mp_diode | 21.80 x 13.24 | 289 | no violation | 7 devices and 12 ports match |
+| mp_diode | 25.30 x 13.24 | 335 | no violation | 7 devices and 12 ports match |
 | mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
 | mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
 | mp_hold | 15.50 x 12.40 | 192 | no violation | C_H alone, with no subcircuit of its own in the schematic; matched in muxp_core and pair_core |
@@ -493,8 +497,8 @@ signoff/pending, which the test command prints.
 | `make` | netlists the xschem leaf cells, builds the sequencer for co-simulation, and runs the whole macro at typical through `signoff sim` (the latch bench), printing its figures |
 | `make reset-test` | the reset testbench of the sequencer in Icarus, which signoff runs as the reset bench |
 | `make test` | the layout, the unit tests of the project's own measurement scripts, `signoff run` on every configuration in signoff/ (hvgm.toml and pair_core.toml), and the pending list |
-| `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), figures in build/crossed/ |
-| `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter) at a locked corner; the limiter bench stops with a timestep too small at a phase edge at tt, ss_hot and ff_cold since C_H was added to muxp, and gives no figures |
+| `make crossed` | outside CI: the pump, limiter, negpeak and latch benches at the crossed corners of sweeps/crossed.toml (sf and fs, each supply end against each temperature end, and passives against transistors), with its rows, figures in build/crossed/ |
+| `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter with the stress measurement, muxp_targets) at a locked corner |
 | `make layout` | draws muxn_core, the muxp leaves, muxp_core and pair_core in Magic (build/layout/), and the picture doc/pair_core.png |
 | `signoff sim sweeps/extracted.toml BENCH --corner C` | outside CI: a macro bench on the extracted pair cores |
 | `make wake-extracted` | outside CI: both pairs woken together from zero and held at 2 kHz on the extracted pair cores, slow and typical transistors at 3.135 V and 0 C (sweeps/wake_extracted.toml), figures in build/wake_extracted/ |
