@@ -270,9 +270,9 @@ corners.
      - Cell 2 alone holds node2; C_H to vdd absorbs node3's kick.
      - wake_hold (outside CI)
    * - 31
-     - At slow NMOS, fast PMOS and 0 C, D1's rail driver crowbarred tap_p2 into
-       vdd while sel2b waited at vdd + VTP, so xup2 never flipped and tap_p2
-       collapsed.
-     - high
+     - In the limiter bench at slow NMOS, fast PMOS and 0 C, D1's rail driver
+       crowbarred tap_p2 into vdd while sel2b waited at vdd + VTP, so xup2 never
+       flipped and tap_p2 collapsed.
+     - medium
      - The rail driver's NMOS is 0.42 / 4.
      - limiter_held_crossed (make crossed)

@@ -98,14 +98,14 @@ tap_p2, D3 for tap_p3). The positive electrode's level at each target comes from
 block bench muxp_targets (`signoff sim sweeps/blocks.toml muxp_targets --corner C`,
 schematic): three muxp on the real positive pump at 5 kHz, each held at one target
 with 10.5 pF, 12 ms from a start near the settled levels, averaged over the last clock
-cycle. The level at target 1 still rose by 6 to 18 mV/ms at the end, so it is a lower
-bound. The held differential adds the negative electrode at tap_n2 (see latch).
+cycle, with C_H and D1's 0.42 / 4 rail-driver NMOS in muxp. The level at target 1
+still rose by 6 to 18 mV/ms at the end, so it is a lower bound. The held differential adds the negative electrode at tap_n2 (see latch).
 
 | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1, tap_p1 (V) | 1.93 | 1.71 | 1.82 | 2.10 | 2.40 |
-| 2, tap_p2 (V) | 5.45 | 5.11 | 5.18 | 5.75 | 5.79 |
-| 3, tap_p3 (V) | 8.79 | 8.47 | 8.41 | 9.25 | 9.23 |
+| 1, tap_p1 (V) | 1.93 | 1.70 | 1.83 | 2.10 | 2.41 |
+| 2, tap_p2 (V) | 5.45 | 5.11 | 5.20 | 5.75 | 5.79 |
+| 3, tap_p3 (V) | 8.79 | 8.47 | 8.40 | 9.25 | 9.22 |
 | tap_p3 in the same run (V) | 9.19 | 9.12 | 8.84 | 9.40 | 8.99 |
 
 ### CPU time
@@ -193,9 +193,13 @@ limiter bench's taps stand at 3 VDD, so its largest Vds (10.39 V) is above what 
 pump delivers. What still fails is what fails at the locked corners: the wells of D1
 and D2 lag each limiter step, D2's by 0.56 to 0.76 V, beyond the 0.3 V forward limit,
 which stays open on the device-rating rows. D3's well is at most 0.24 V forward (ff
-with high R and C). The whole macro was not run at the crossings: the wake run from
-zero stops with a timestep too small at 0.4 ms at sf, 3.135 V, 0 C, as it does at the
-cold locked corners.
+with high R and C). The whole macro was run at one crossing, sf at 3.135 V and 0 C,
+with the actuate bench (`signoff sim sweeps/crossed.toml actuate --corner sf_cold`,
+outside CI, schematic): pair a reached 13.72 V in 13.40 ms with
+a disturbance of 22.4 mV, and 13.71 V in 13.43 ms with the 1 / 0.5 NMOS, so the
+macro's pump rode through the step that collapsed the limiter bench. The wake run from
+zero stops there with a timestep too small at 0.4 ms, as it does at the cold locked
+corners.
 
 ## Operating conditions
 
