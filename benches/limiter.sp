@@ -7,7 +7,7 @@ limiter: one muxp ramped through its three taps at 5 kHz, held, then released
 * phase edge (6.3 ms at tt), with every node still and phi1 within 4 uV of 0 V.
 * Sparse 1.3 with the same tolerances runs through. At tt it gives the held level and
 * the charge per cycle within 0.1 %, the tap currents within 3 % and every stress
-* margin within 6 mV of KLU with abstol=1e-11, which also runs through.
+* margin within 1 mV of KLU with abstol=1e-11, which also runs through.
 .option sparse
 
 .param period = 200u

@@ -712,9 +712,16 @@ ran to t90 21.1 ms before. C_H of 10, 11 and 13 um sides, the hold kept beside C
 and the hold removed without C_H each stopped at the same point, though none of them
 acts at that time. A 1e12 Ohm shunt from every node to ground (rshunt) let the run
 through at ff_cold, tt, ss_hot and ff_hot, but the final held differential fell to 8.1
-to 10.7 V, against about 15 V, so it was not kept. The start-up row is now measured at
-tt, ss_hot and ff_hot, where the ff_hot run finished within its time-out for the first
-time in eight runs.
+to 10.7 V, against about 15 V, so it was not kept. The start-up row was then measured
+at tt, ss_hot and ff_hot, where the ff_hot run finished within its time-out for the
+first time in eight runs.
+
+With D1's rail-driver NMOS at 0.42 / 4 (see "Step to select 2 collapsed tap_p2 with
+slow NMOS and fast PMOS, cold") the ff_cold run reaches t90 again (22.1 ms), and the
+ss_hot run stops instead, at 0.600109 ms with gate of clock_gen named, where it gave
+20.5 ms before. Before that change the Sparse 1.3 solver had stopped the ss_cold and
+ff_cold runs at the same points as KLU, and after it abstol=1e-11 stopped the tt run
+at 0.6 ms and the ss_cold run at 0.3 ms, so neither was kept.
 
 In the actuate bench pair b's differential now fell by 1.01 mV/ms before the ramp at
 ss_cold, over the 1 mV/ms that the disturbance figure needs, because the held level
@@ -733,8 +740,9 @@ and the Sparse 1.3 solver in place of KLU ran through. Trapezoidal steps gave a
 body-to-source reverse margin of -0.27 V where Gear gives 0.55 V, so the deck keeps
 Gear and now uses Sparse 1.3 with the default tolerances. At tt it agrees
 with KLU at abstol=1e-11 within 0.1 % on the held level and the charge per cycle,
-3 % on the tap currents and 6 mV on every stress margin. Sparse 1.3 did not clear the
-wake stops at ss_cold (0.3 ms) or ff_cold (0.6 ms): they stopped at the same times.
+3 % on the tap currents and 1 mV on every stress margin. On the design before the
+rail-driver change below, Sparse 1.3 did not clear the wake stops at ss_cold (0.3 ms)
+or ff_cold (0.6 ms): they stopped at the same times.
 
 Step to select 2 collapsed tap_p2 with slow NMOS and fast PMOS, cold
 ---------------------------------------------------------------------

@@ -41,14 +41,13 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 3310 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on the circuits and RTL of this description. The wake run at ff_hot finished
-within its 35-minute time-out there and in the whole run before it, which it had not
-in the seven whole runs before those. The core of a pair is drawn (see Layout), and
-the macro on the extracted cores is a separate run outside CI (see Macro on the
-extracted cores), so no figure in this table is from an extracted netlist, and the model
-is not built yet, so none is from the model. signoff/pending lists every row that is not
-met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
+cores, empty HOME, no other load, 1062 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on d36719c, whose circuits and RTL are those of this description. The core
+of a pair is drawn (see Layout), and the macro on the extracted cores is a separate
+run outside CI (see Macro on the extracted cores), so no figure in this table is from
+an extracted netlist, and the model is not built yet, so none is from the model.
+signoff/pending lists every row that is not met. The stretch row of 15 V is missed at
+ss_cold, ss_hot and tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
@@ -56,11 +55,11 @@ met. The stretch row of 15 V is missed at ss_cold, ss_hot and tt.
 | ripple (mV) | at most 100 | 21.2 | 21.1 | 24.0 | 18.7 | 17.2 | latch |
 | latch power (nW) | at most 1000 at tt (stretch 400) | 47.2 | | | | | latch |
 | actuate time (ms) | at most 25 | 12.8 | 12.6 | 12.2 | 13.2 | 12.8 | actuate |
-| disturbance (mV) | at most 200 | 55.5 | 26.8 | 37.6 | 218.5 | 102.5 | actuate |
-| start-up t90 (ms) | at most 25 | 21.3 | none | 20.5 | none | 21.5 | wake |
+| disturbance (mV) | at most 200 | 55.4 | 26.8 | 37.6 | 218.5 | 102.5 | actuate |
+| start-up t90 (ms) | at most 25 | 21.3 | none | none | 22.1 | 21.5 | wake |
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.02 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
 | device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
-| device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | none | -0.40 | wake |
+| device ratings, wake (V) | at least 0 | -0.43 | none | none | -0.44 | -0.40 | wake |
 | device ratings, held reset (V) | at least 0 | -0.38 | -0.42 | -0.33 | -0.37 | -0.31 | stress_reset |
 | negative electrodes 4 ms after a second negative switch (VDD) | at most -1.2 | -1.65 | -1.64 | -1.68 | -1.63 | -1.65 | second_negative |
 | negative electrode 4 ms after the other pair's switch opens (VDD) | at most -1.2 | -1.82 | -1.79 | -1.84 | -1.80 | -1.84 | negative_open |
@@ -69,20 +68,20 @@ A held differential is given only while every electrode still rises over the 2 m
 window, so each is a lower bound. The disturbance is given only where pair b moves by
 at most 1 mV/ms before the ramp. Pair b is preloaded near its settled level at each
 corner, because a held electrode settles against its own leakage with a time constant
-of tens of milliseconds. Settled that way, pair b rises by 218 mV at ff_cold while pair
-a ramps, over the limit. It is also missed at ff_hot when pair b is still charging as
-pair a is asked, measured over the 25 ms after the request against the same run with
-pair a never asked. The wake run from zero stops with a timestep too small at
-ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen) and at ff_cold at
-0.6 ms (set of clock_gen, halfway through an ordinary clock edge), so neither t90 nor
-its rating is measured there. At ff_cold it ran through to 21.1 ms before the hold of
-node2 in muxp was replaced; the attempts to let it through are in the design
-failures. The worst devices are the first-edge junctions of the
-pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos stage 1 at
-the first edges from zero), D2 of muxp at the step to select 3, the first edge of
-limiter cell 2, and D3 of muxp as the held-reset run starts its release at ss_cold. Two of the twelve mismatch samples at 3.135 V
-gave peaks of 0.06 uA, far below the others (0.86 to 0.87 uA), which was not looked
-into.
+of tens of milliseconds. Settled that way, pair b rises by 218 mV at ff_cold while
+pair a ramps, over the limit. It is also missed at ff_hot when pair b is still
+charging as pair a is asked, measured over the 25 ms after the request against the
+same run with pair a never asked. The wake run from zero stops with a timestep too
+small at ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen) and at
+ss_hot at 0.6 ms (gate of clock_gen, at a clock edge), so neither t90 nor its rating
+is measured there. At ss_hot it ran through to 20.5 ms before D1's rail driver in muxp
+took its 0.42 / 4 NMOS, the change that let ff_cold through again; the attempts to let
+it through are in the design failures. The worst devices are the first-edge junctions
+of the pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos
+stage 1 at the first edges from zero), D2 of muxp at the step to select 3, the first
+edge of limiter cell 2, and D3 of muxp as the held-reset run starts its release at
+ss_cold. Two of the twelve mismatch samples at 3.135 V gave peaks of 0.06 uA, far
+below the others (0.86 to 0.87 uA), which was not looked into.
 
 The last two rows are the project's own. In both, the pairs start grounded on a
 running pump at 5 kHz, and one pair's negative switch is asked to close
@@ -99,7 +98,8 @@ block bench muxp_targets (`signoff sim sweeps/blocks.toml muxp_targets --corner 
 schematic): three muxp on the real positive pump at 5 kHz, each held at one target
 with 10.5 pF, 12 ms from a start near the settled levels, averaged over the last clock
 cycle, with C_H and D1's 0.42 / 4 rail-driver NMOS in muxp. The level at target 1
-still rose by 6 to 18 mV/ms at the end, so it is a lower bound. The held differential adds the negative electrode at tap_n2 (see latch).
+still rose by 6 to 18 mV/ms at the end, so it is a lower bound. The held differential
+adds the negative electrode at tap_n2 (see latch).
 
 | Target | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -111,33 +111,36 @@ still rose by 6 to 18 mV/ms at the end, so it is a lower bound. The held differe
 ### CPU time
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from
-its deck to its last log line in the whole run of the Results section (3310 s on
-8ae9028, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+its deck to its last log line in the whole run of the Results section (1062 s on
+d36719c, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
 runs at once on 8 cores and no other load. The minutes at tt are read from the times
-of each run's command and last log file. The wake runs at ss_cold and ff_cold stop at
-0.3 and 0.6 ms, and no run reached its time-out. Earlier whole runs on the design
-before C_H replaced the hold of node2 took 2790 s and 277 CPU-minutes (without
-second_negative and negative_open), 2644 s and 285 CPU-minutes (the wake at ff_hot
-stopped at its 35-minute time-out, added by hand), and 4077 s and 506 CPU-minutes, on
-machines of the same kind; this machine ran each bench 1.6 to 2.2 times slower in the
-last of them than in the second.
+of each run's deck and last log file. The wake runs at ss_cold and ss_hot stop at 0.3
+and 0.6 ms, and no run reached its time-out. Each bench ran about three times faster
+there than in the whole run on 8ae9028 (3310 s and 387 CPU-minutes, with the same
+benches, a design without the 0.42 / 4 rail-driver NMOS, and the wake stopping at
+ss_cold and ff_cold): actuate took 3.0 minutes at tt against 10.4. Earlier whole runs
+took 2790 s and 277 CPU-minutes (without second_negative and negative_open), 2644 s
+and 285 CPU-minutes (the wake at ff_hot stopped at its 35-minute time-out, added by
+hand), and 4077 s and 506 CPU-minutes. So the run time depends on the machine by a
+factor of three or more.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 1.1 | 1.1 to 1.3 | 5.8 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.4 (a run) | 0.3 to 0.5 | 12.6 |
-| actuate | 29 ms at 5 kHz | 5 | 10.4 | 9.9 to 10.6 | 51.2 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 16.3 | 0.3 to 16.3 | 49.1 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 18.7 | 18.6 to 19.3 | 94.3 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 18.7 | 18.5 to 21.4 | 97.3 |
-| second_negative | 20 ms at 5 kHz | 5 | 6.2 | 5.9 to 6.4 | 30.6 |
-| negative_open | 27 ms at 5 kHz | 5 | 8.1 | 6.7 to 8.8 | 39.3 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.7 (a run) | 0.6 to 0.9 | 6.6 |
-| reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.2 s | 0.2 s | 0.0 |
-| all | | | | | 387 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.4 | 0.4 | 2.0 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.2 (a run) | 0.2 | 5.5 |
+| actuate | 29 ms at 5 kHz | 5 | 3.0 | 3.0 to 3.1 | 15.2 |
+| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 4.9 | 0.1 to 4.9 | 14.7 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 6.4 | 6.2 to 6.4 | 31.6 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 6.2 | 6.1 to 6.3 | 31.2 |
+| second_negative | 20 ms at 5 kHz | 5 | 1.9 | 1.8 to 2.2 | 9.9 |
+| negative_open | 27 ms at 5 kHz | 5 | 2.5 | 2.4 to 2.6 | 12.4 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.2 (a run) | 0.2 to 0.3 | 2.5 |
+| reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.1 s | 0.1 s | 0.0 |
+| all | | | | | 125 |
 
-That is over the aim of 100 CPU-minutes and the limit of 200, which the CI of a
-2-core machine needs to land within its 120 minutes. A clock edge costs about 100
+That is under the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
+land within its 120 minutes, and over the aim of 100; on the machine of the run on
+8ae9028 the same benches would be over the limit. A clock edge costs about 100
 accepted timepoints at tt in a running hold, in about twenty events spread over the
 clock sampler, the phases, the pump plates and the muxp limiter cells, and about 45
 even with the pump stopped, spent in the bench's clock buffer and the sampler's input
@@ -165,8 +168,8 @@ shortest bench of each block was also run once, outside CI, at the crossings tha
 specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
 supply end against each temperature end, slow transistors at high supply and cold,
 fast at low supply and hot, and the passives against the transistors. The figures
-below are from that run, on the schematic, with D1's rail driver at its 0.42 / 4
-NMOS in the latch and limiter benches (pump and negpeak hold no muxp). The limiter bench
+below are from that run, on the schematic, with D1's rail driver at its 0.42 / 4 NMOS
+in the latch and limiter benches (pump and negpeak hold no muxp). The limiter bench
 drives one muxp through its three taps from ideal taps at 2 and 3 VDD behind 50 MOhm,
 and its held level is the row limiter_held_crossed, at least 6 V.
 
@@ -185,20 +188,21 @@ What failed there: with sf at 3.135 V and 0 C the limiter bench held 1.13 V, bec
 at the step to select 2 D1's rail driver, with a 1 / 0.5 NMOS, crowbarred tap_p2 into
 vdd while sel2b waited at vdd plus a threshold for xup2 to flip, and tap_p2 collapsed
 before it did (Design failures, "Step to select 2 collapsed tap_p2 with slow NMOS and
-fast PMOS, cold"). With the 0.42 / 4 NMOS every crossing holds at least 8.45 V there. The held differential, ripple and peak negative-side current meet their
-limits at every crossing. The latch power is a row at typical only and is listed for
-reference. The release takes at most 29.75 cycles (fs at 3.465 V and 70 C, where it
-took 22.75 in the run before D1's tie and C_H), inside the sequencer's minimum of 32. The
-limiter bench's taps stand at 3 VDD, so its largest Vds (10.39 V) is above what the
-pump delivers. What still fails is what fails at the locked corners: the wells of D1
-and D2 lag each limiter step, D2's by 0.56 to 0.76 V, beyond the 0.3 V forward limit,
-which stays open on the device-rating rows. D3's well is at most 0.24 V forward (ff
-with high R and C). The whole macro was run at one crossing, sf at 3.135 V and 0 C,
-with the actuate bench (`signoff sim sweeps/crossed.toml actuate --corner sf_cold`,
-outside CI, schematic): pair a reached 13.72 V in 13.40 ms with
-a disturbance of 22.4 mV, and 13.71 V in 13.43 ms with the 1 / 0.5 NMOS, so the
-macro's pump rode through the step that collapsed the limiter bench. The wake run from
-zero stops there with a timestep too small at 0.4 ms, as it does at the cold locked
+fast PMOS, cold"). With the 0.42 / 4 NMOS every crossing holds at least 8.45 V there.
+The held differential, ripple and peak negative-side current meet their limits at
+every crossing. The latch power is a row at typical only and is listed for reference.
+The release takes at most 29.75 cycles (fs at 3.465 V and 70 C, where it took 22.75 in
+the run before D1's tie and C_H), inside the sequencer's minimum of 32. The limiter
+bench's taps stand at 3 VDD, so its largest Vds (10.39 V) is above what the pump
+delivers. What still fails is what fails at the locked corners: D2's well lags each
+limiter step by 0.56 to 0.76 V, beyond the 0.3 V forward limit, which stays open on
+the device-rating rows, and D1's by at most 0.21 V. D3's well is at most 0.24 V
+forward (ff with high R and C). The whole macro was run at one crossing, sf at 3.135 V
+and 0 C, with the actuate bench (`signoff sim sweeps/crossed.toml actuate --corner
+sf_cold`, outside CI, schematic): pair a reached 13.72 V in 13.40 ms with a
+disturbance of 22.4 mV, and 13.71 V in 13.43 ms with the 1 / 0.5 NMOS, so the macro's
+pump rode through the step that collapsed the limiter bench. The wake run from zero
+stops there with a timestep too small at 0.4 ms, as it does at the cold locked
 corners.
 
 ## Operating conditions
