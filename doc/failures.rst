@@ -733,16 +733,17 @@ Limiter bench stopped under KLU
 -------------------------------
 
 At the stop at tt every node of the limiter bench had moved by less than 2 mV over the
-last ten timepoints, and phi1, the node named, was within 4 uV of 0 V, just after
-phi2 had risen. Gear with itl4=100, with chgtol=1e-16 or with reltol=1e-4 stopped in
-the same way at a phase edge between 5.9 and 6.3 ms. Trapezoidal steps, abstol=1e-10 or 1e-11,
-and the Sparse 1.3 solver in place of KLU ran through. Trapezoidal steps gave a
-body-to-source reverse margin of -0.27 V where Gear gives 0.55 V, so the deck keeps
-Gear and now uses Sparse 1.3 with the default tolerances. At tt it agrees
-with KLU at abstol=1e-11 within 0.1 % on the held level and the charge per cycle,
-3 % on the tap currents and 1 mV on every stress margin. On the design before the
-rail-driver change below, Sparse 1.3 did not clear the wake stops at ss_cold (0.3 ms)
-or ff_cold (0.6 ms): they stopped at the same times.
+last ten timepoints, and phi1, the node named, was within 4 uV of 0 V, just after phi2
+had risen. Gear with itl4=100, with chgtol=1e-16 or with reltol=1e-4 stopped in the
+same way at a phase edge between 5.9 and 6.3 ms. These variants were run by hand
+without signoff's ngspice settings, which give the plain deck the same figures.
+Trapezoidal steps, abstol=1e-10 or 1e-11, and the Sparse 1.3 solver in place of KLU
+ran through. Trapezoidal steps gave a body-to-source reverse margin of -0.27 V where
+Gear gives 0.55 V, so the deck keeps Gear and now uses Sparse 1.3 with the default
+tolerances. At tt it agrees with KLU at abstol=1e-11 within 0.1 % on the held level
+and the charge per cycle, 3 % on the tap currents and 1 mV on every stress margin. On
+the design before the rail-driver change below, Sparse 1.3 did not clear the wake
+stops at ss_cold (0.3 ms) or ff_cold (0.6 ms): they stopped at the same times.
 
 Step to select 2 collapsed tap_p2 with slow NMOS and fast PMOS, cold
 ---------------------------------------------------------------------
@@ -757,7 +758,8 @@ sel2b held both devices of D1's rail driver on, and the 1 / 0.5 NMOS carried 8.5
 from tap_p2 into vdd 0.7 us after the edge, through the rail PMOS and through the tie
 and the rail switch. tap_p2 fell faster than sel2 rose and the keeper lost its drive.
 sel2 was left floating at 2.4 V and sel2b near tap_p2, and at the end of the hold the
-muxp still drew 40 to 65 nA from tap_p2. The crossings had last been run before D1's tie and rail driver were added.
+muxp still drew 40 to 65 nA from tap_p2. The crossings had last been run before D1's
+tie and rail driver were added.
 
 The rail driver's NMOS is now 0.42 / 4, about a twentieth of the current at the same
 gate drive. With 1 / 1 or 1 / 2 the same run held 8.46 V, as it did with 0.42 / 2, 4
