@@ -92,7 +92,7 @@ build/crossed/%: netlists rtl
 
 # both pairs woken together from zero on the extracted cores, then held at 2 kHz,
 # outside CI, at the corners of sweeps/wake_extracted.toml
-WAKE_CORNERS := ss_cold tt_cold_low_supply
+WAKE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot tt_cold_low_supply
 
 wake-extracted: netlists rtl layout
 	@mkdir -p build/wake_extracted

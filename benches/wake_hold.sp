@@ -3,7 +3,7 @@ wake_hold: both pairs woken together from zero at 5 kHz, then held at 2 kHz
 .include $ROOT/benches/supplies_from_zero.spice
 .param dwell_cycles=16 release_cycles=32
 .param t_enable=500u t_slow=26.25m t_stop=42m
-.csparam t_stop={t_stop}
+.csparam t_enable={t_enable} t_stop={t_stop}
 
 * vdd and vddl ramp from zero in 10 us, reset is held to 0.5 ms, and enable then asks
 * both pairs for tap_p3 and both negatives at once, as a power-up does. The clock runs
@@ -20,9 +20,10 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-* Trapezoidal steps of at most 1 us, because this bench rates no device (the rated
-* benches use Gear).
-.tran 1u {t_stop} 0 1u
+* Trapezoidal steps, because this bench rates no device (the rated benches use Gear),
+* of at most 0.5 us: with 1 us the ff_hot run stops with a timestep too small at the
+* first pump edge.
+.tran 0.5u {t_stop} 0 0.5u
 .control
 save v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(run)
 save v(xhvgm.tap_p2) v(xhvgm.tap_p3)
@@ -50,5 +51,21 @@ echo "held_b_v = $&held_b"
 echo "tap_p2_v = $&tap_p2_held"
 echo "tap_p3_v = $&tap_p3_held"
 echo "held_diff_v = $&held"
+
+* start-up: the later of the two pairs to reach 90 % of the lower held differential,
+* from enable. A pair still rising at the end shows in the held row, not here.
+if held < 1
+  echo "wake_hold: the electrodes end below 1 V of differential, so no t90 is given"
+else
+  let level = 0.9 * held
+  meas tran cross_a when diff_a=$&level rise=1
+  meas tran cross_b when diff_b=$&level rise=1
+  let cross = cross_a
+  if cross_b > cross
+    let cross = cross_b
+  end
+  let t90_ms = (cross - t_enable) * 1e3
+  echo "t90_ms = $&t90_ms"
+end
 .endc
 .end

@@ -9,8 +9,8 @@ from the second, rows 14 to 27 from the review of the first cut, which read
 its netlists, benches, stress script and sequencer and ran them at tt, row 28
 from a later reading of the sequencer, row 29 from a run of the macro with the
 two pairs asked a cycle apart, row 30 from a wake of both pairs on the extracted
-cores at low supply and cold, and row 31 from the block benches at the crossed
-corners.
+cores at low supply and cold, row 31 from the block benches at the crossed
+corners, and row 32 from the same wake as row 30 after the fix of row 31.
 
 .. list-table::
    :header-rows: 1
@@ -276,3 +276,10 @@ corners.
      - medium
      - The rail driver's NMOS is 0.42 / 4.
      - limiter_held_crossed (make crossed)
+   * - 32
+     - Below vdd + VTP the select shifters' writers cannot act, so stray
+       capacitance set their power-up state; on the extracted cores xup2 came up
+       closed and stalled the positive pump.
+     - high
+     - C_S, a MIM from each shifter's outb to its top rail.
+     - wake_startup (make wake-extracted)

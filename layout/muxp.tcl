@@ -102,6 +102,9 @@ proc mp_shift_up {cell isolated} {
         rect nwell -0.5 [expr {$middle - 0.5}] [expr {$right + 0.5}] [expr {$middle + 2.5}]
     }
 
+    # C_S over the first keeper, its top plate on outb and its bottom plate on top
+    capacitor mp_cap_4 [expr {$long - 14.29}] $::track(third,out) outb third top third
+
     route {pullb -1.2 pull -2.0 mid -2.8 out -3.6 outb -4.4}
     set ports {in second inb second out second outb second bot first mid fourth top third bot_body first}
     if {$isolated} { lappend ports mid_body fourth }

@@ -237,7 +237,7 @@ simulated.
 | clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time, crossing near mid-rail) and phi1 and phi2 (non-overlapping by 37 to 65 ns, each rising through a res_high_po into its own MIM, both low while stopped) |
 | pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2; each output PMOS in its own n-well held at the higher of its flying node and tap |
 | pump_neg | the mirror, reaching tap_n1 and tap_n2; each output NMOS in its own isolated p-well held at the lower of its terminals, over a deep n-well at vss; the stage-1 input PMOS in an n-well at vdd |
-| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2, held at tap_p2 under select 3 by cell 2 alone, has 0.3 pF of C_H to vdd |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2), and the select shifters to the tap_p2 and tap_p3 domains, each with about 35 fF of C_S from outb to its top rail so that it powers up open while its domain is too low for its writer; the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2, held at tap_p2 under select 3 by cell 2 alone, has 0.3 pF of C_H to vdd |
 | muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
 Every well and deep n-well junction of the drawn cores is a kit diode instance in
@@ -295,8 +295,8 @@ node3, and the tie and the rail driver of D1 and D2 stand beside it in 2.85 x 2 
 n-wells at tap_p2 (at tap_p3 for the tie of D2), with the driver's NMOS in the
 substrate. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
 (22 x 22 um) between cp and the cell's lo, the 4 x 4 um capacitors of each input
-shifter between its outputs and vss, the 5 x 5 um capacitors of D1 and D2 between well
-and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
+shifter between its outputs and vss, C_S (4 x 4 um) of each domain shifter between outb
+and top, the 5 x 5 um capacitors of D1 and D2 between well and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
 vss, so none spans more than one VDD. C_H (12 x 12 um, node2 to vdd) has a leaf of
 its own with no devices under it. The limiter cells and the release path
 bring the gates of both rows to the middle channel, so their NMOS and PMOS are placed
@@ -326,12 +326,12 @@ same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
-| pair_core | 344.59 x 123.20 | 42453 | no violation | 256 devices and 25 ports match |
-| muxp_core | 211.04 x 119.01 | 25116 | no violation | 143 devices and 19 ports match |
+| pair_core | 344.59 x 123.20 | 42453 | no violation | 259 devices and 25 ports match |
+| muxp_core | 211.04 x 119.01 | 25116 | no violation | 146 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
 | mp_shift_in | 17.92 x 11.37 | 204 | no violation | 8 devices and 6 ports match |
-| mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
-| mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
+| mp_shift_up | 52.94 x 17.02 | 901 | no violation | 9 devices and 9 ports match |
+| mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 9 devices and 8 ports match |
 | mp_limiter | 33.99 x 22.40 | 761 | no violation | 18 devices and 9 ports match |
 | mp_limiter_isolated | 36.04 x 22.40 | 807 | no violation | 18 devices and 9 ports match |
 | mp_diode | 25.30 x 13.24 | 335 | no violation | 7 devices and 12 ports match |
@@ -509,7 +509,7 @@ signoff/pending, which the test command prints.
 | `signoff sim sweeps/blocks.toml BENCH --corner C` | outside CI: the block benches (pump, pump_start from zero with the stress measurement, limiter with the stress measurement, muxp_targets) at a locked corner |
 | `make layout` | draws muxn_core, the muxp leaves, muxp_core and pair_core in Magic (build/layout/), and the picture doc/pair_core.png |
 | `signoff sim sweeps/extracted.toml BENCH --corner C` | outside CI: a macro bench on the extracted pair cores |
-| `make wake-extracted` | outside CI: both pairs woken together from zero and held at 2 kHz on the extracted pair cores, slow and typical transistors at 3.135 V and 0 C (sweeps/wake_extracted.toml), figures in build/wake_extracted/ |
+| `make wake-extracted` | outside CI: both pairs woken together from zero and held at 2 kHz on the extracted pair cores, at the five locked corners and typical transistors at 3.135 V and 0 C (sweeps/wake_extracted.toml), figures in build/wake_extracted/ |
 | `make clockstop` | outside CI: both pairs held at 2 kHz, then the clock stopped for 390 ms at ss_hot and ff_hot, rated by the stress measurement (sweeps/clockstop.toml) |
 
 The tools are ngspice 45 with Icarus Verilog co-simulation (d_cosim), xschem, Yosys,
