@@ -20,10 +20,9 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-* Trapezoidal steps, because this bench rates no device (the rated benches use Gear),
-* of at most 0.5 us: with 1 us the ff_hot run stops with a timestep too small at the
-* first pump edge.
-.tran 0.5u {t_stop} 0 0.5u
+* Trapezoidal steps of at most 1 us, because this bench rates no device (the rated
+* benches use Gear).
+.tran 1u {t_stop} 0 1u
 .control
 save v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg) v(run)
 save v(xhvgm.tap_p2) v(xhvgm.tap_p3)

@@ -274,12 +274,12 @@ corners, and row 32 from the same wake as row 30 after the fix of row 31.
        crowbarred tap_p2 into vdd while sel2b waited at vdd + VTP, so xup2 never
        flipped and tap_p2 collapsed.
      - medium
-     - The rail driver's NMOS is 0.42 / 4.
+     - The rail driver's NMOS is 0.42 / 1.
      - limiter_held_crossed (make crossed)
    * - 32
-     - Below vdd + VTP the select shifters' writers cannot act, so stray
-       capacitance set their power-up state; on the extracted cores xup2 came up
-       closed and stalled the positive pump.
+     - Below vdd + VTP the select-2 shifter cannot be written, so stray capacitance
+       sets its power-up state; a 0.42 / 4 gate on sel2b latched it closed on the
+       extracted cores, stalling the pump.
      - high
-     - C_S, a MIM from each shifter's outb to its top rail.
+     - Rail-driver NMOS 0.42 / 1, less gate than before; a defined state is not built.
      - wake_startup (make wake-extracted)

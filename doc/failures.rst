@@ -723,6 +723,18 @@ ss_hot run stops instead, at 0.600109 ms with gate of clock_gen named, where it 
 ff_cold runs at the same points as KLU, and after it abstol=1e-11 stopped the tt run
 at 0.6 ms and the ss_cold run at 0.3 ms, so neither was kept.
 
+With the NMOS at 0.42 / 1 (see "Select-2 shifter powered up closed on the extracted
+cores") the runs to 1.5 ms stopped at ff_cold (0.6 ms), ss_cold (0.3 ms) and tt (0.6
+ms) with steps of at most 20 us, and at ff_cold and ss_cold with 10, 5 or 3 us. The
+wake deck now takes steps of at most 5 us, with which tt, ss_hot and ff_hot run through,
+so the start-up row is measured there. At a stop every node of clock_gen is still: in a
+run with a MIM in the select shifters that stopped at ff_cold at 0.597368 ms, no node
+of the macro moved by more than 10 nV over the last 15 timepoints, and on that design
+maxord=2, itl4=100, chgtol=1e-16, gmin=1e-13 and vntol=1e-7 on Gear each stopped at
+ff_cold between 0.549 and 0.600 ms, and reltol=1e-4 at 9.3 us. Delays of 25 ns in the co-simulated sequencer,
+50 ns edges out of its bridges or 1 ns input bridges left the stops at ss_cold and
+ff_cold where they were.
+
 In the actuate bench pair b's differential now fell by 1.01 mV/ms before the ramp at
 ss_cold, over the 1 mV/ms that the disturbance figure needs, because the held level
 moved with the hold. Its preload at ss_cold is now 3 VDD - 1.045 V, from short runs of
@@ -761,8 +773,9 @@ sel2 was left floating at 2.4 V and sel2b near tap_p2, and at the end of the hol
 muxp still drew 40 to 65 nA from tap_p2. The crossings had last been run before D1's
 tie and rail driver were added.
 
-The rail driver's NMOS is now 0.42 / 4, about a twentieth of the current at the same
-gate drive. With 1 / 1 or 1 / 2 the same run held 8.46 V, as it did with 0.42 / 2, 4
+The rail driver's NMOS became 0.42 / 4, about a twentieth of the current at the same
+gate drive (it is now 0.42 / 1; see "Select-2 shifter powered up closed on the
+extracted cores"). With 1 / 1 or 1 / 2 the same run held 8.46 V, as it did with 0.42 / 2, 4
 and 8. The limiter bench now holds 8.46 V at sf, 0 C and at least 8.45 V at every
 crossed corner, and the row limiter_held_crossed of the crossed corners (at least 6 V)
 keeps the case; it misses at 1.13 V without the change. The leaf mp_diode is 3.5 um
@@ -775,6 +788,61 @@ outside CI), so the bench's taps, 50 MOhm sources on 10 pF, were the weaker supp
 there; the macro's nodes were not examined at that step. The wake run from zero
 stops with a timestep too small at 0.4 ms (gate of clock_gen) at that corner, with and
 without the change.
+
+Select-2 shifter powered up closed on the extracted cores
+---------------------------------------------------------
+
+Both pairs woken together from zero on their extracted cores (wake_hold, ``make
+wake-extracted``) failed at ss_cold once D1's rail-driver NMOS was 0.42 / 4: with
+steps of at most 0.5 us the run had not finished after 90 minutes, where each run of
+the design that starts as it should takes about 20 under the same load, because a
+stalled pump takes steps of nanoseconds.
+While a domain is below its mid rail plus abs(VTP), the clamp PMOS of its shifter
+(mp_shift_up) stays off, so its writer cannot act and the outputs keep the state that
+the cross-coupled 0.42 / 20 keepers took as the supplies rose, which stray capacitance
+sets. The 0.42 x 4 um gate of the rail-driver NMOS on sel2b has 3.4 times the gate
+area of the 1 / 0.5 device before it, and a few femtofarads more on sel2b latch xup2
+with select 2 closed: in a run to 8 ms at ss_cold with steps of at most 1 us, on the
+extracted netlist with the NMOS at 0.42 / 1 and 5 fF added from sel2b to vss, sel2
+stood at 3.90 V and sel2b at 2.54 V, with tap_p2 stalled at 3.93 V and tap_p3 at 5.02
+V. Cell 2 then runs into an electrode that the release holds at ground, and the pump
+cannot lift tap_p2 past vdd + abs(VTP), where the writer would take over. The
+schematic cores came up open.
+
+Three mends were tried on the extracted netlist at ss_cold (runs to 8 ms, steps of at
+most 1 us) and on the held-reset bench at ss_cold (to 22 ms, where all selects open in
+one edge at 18.7 ms during a ramp to target 3):
+
+- A 4 x 4 um MIM from outb to top in every domain shifter, so that outb rises with its
+  domain from power-up. The shifters came up open (sel2 at vdd and sel2b at tap_p2 by
+  1 ms). But in the held-reset run tap_p2 then fell from 5.71 to 3.8 V and stayed
+  there: the clamp holds the falling output at mid + abs(VTP), so the keeper that
+  lifts outb has only top - mid - 2 abs(VTP) of drive, and as tap_p2 drooped the MIM
+  carried outb down with it until that keeper was off. Without the MIM the same run
+  dips to 4.55 V and recovers to 5.68 V by 21 ms. A 2 x 2 um MIM recovered only to 5.31
+  V, keepers of 0.42 / 5 with the 4 x 4 um MIM collapsed as well, and a MIM on xup2
+  alone collapsed too. The whole run of CI with the 4 x 4 um MIM rated the held reset
+  at ss_cold -0.61 V, against -0.42 V without it.
+- A 4 x 4 um MIM from out to mid, so that out stays low: xup2 still came up closed,
+  with sel2 at 3.91 V and tap_p2 at 3.96 V at 8 ms.
+- The rail-driver NMOS at 0.42 / 1, with 0.42 um2 of gate under the 0.5 um2 of the 1 /
+  0.5 device that powered up open: in the extracted netlist with the NMOS set to 0.42 /
+  1, xup2 came up open (sel2 at vdd, sel2b at tap_p2 by 1 ms), the held-reset run dipped to 4.56 V and recovered to 5.68 V, and the limiter
+  bench at sf, 3.135 V, 0 C held 8.46 V, as with 1 / 1 and 0.42 / 2 before. Its W/L
+  is a fifth of the 1 / 0.5 device's, which crowbarred tap_p2 there.
+
+The rail-driver NMOS is now 0.42 / 1; the leaf mp_diode is 3 um narrower and the
+outline of pair_core did not change. Its power-up state still rests on a balance of
+capacitance: with 5 fF or 10 fF more from sel2b to vss, as above, xup2 came up closed
+again. A shifter that powers up open by design needs a
+keeper that lifts outb with more drive than top - mid - 2 abs(VTP), which the held-reset
+run at ss_cold (domain span about 2.35 V across xup3b) shows is also what its step
+down lacks; that is not built. The start-up of the wake on the extracted cores is now
+the row wake_startup of sweeps/wake_extracted.toml, beside its held differential, at
+the five locked corners and at typical transistors, 3.135 V, 0 C. With the 0.42 / 1
+NMOS that wake holds 13.73 to 15.19 V with t90 19.9 to 21.3 ms at tt, ss_cold, ss_hot,
+ff_cold and typical transistors at 3.135 V, 0 C, and stops with a timestep too small
+at ff_hot at 0.3 or 1.0 ms at every step tried (0.25 to 2 us, trapezoidal and Gear).
 
 Cathode capacitor with trapezoidal steps
 ----------------------------------------

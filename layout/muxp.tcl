@@ -102,9 +102,6 @@ proc mp_shift_up {cell isolated} {
         rect nwell -0.5 [expr {$middle - 0.5}] [expr {$right + 0.5}] [expr {$middle + 2.5}]
     }
 
-    # C_S over the first keeper, its top plate on outb and its bottom plate on top
-    capacitor mp_cap_4 [expr {$long - 14.29}] $::track(third,out) outb third top third
-
     route {pullb -1.2 pull -2.0 mid -2.8 out -3.6 outb -4.4}
     set ports {in second inb second out second outb second bot first mid fourth top third bot_body first}
     if {$isolated} { lappend ports mid_body fourth }
@@ -195,7 +192,7 @@ proc mp_diode {} {
     set mid_right [expr {$mid_tap + 0.67}]
     rect nwell [expr {$mid_left - 0.5}] -0.5 $mid_right 1.5
 
-    set x [strip n [expr {$mid_right + 2.5}] 0 0.42 {out {4 midb} low} down gates drains]
+    set x [strip n [expr {$mid_right + 2.5}] 0 0.42 {out {1 midb} low} down gates drains]
     tap p [expr {$x + 0.8}] 0 1 vss drains up
 
     capacitor mp_cap_5 5.5 7.5 well drains anode drains

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 400 -200 0 1 {name=l14 lab=tie}
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l15 lab=tieb}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l16 lab=well}
 T {rail driver, out at low while midb is high and at mid while it is low} -460 -20 0 0 0.2 0.2 {}
-T {M6 0.42 / 4: midb stops near low + VTP until its shifter completes, where a 1 / 0.5 NMOS crowbarred mid into low} -460 0 0 0 0.2 0.2 {}
+T {M6 0.42 / 1: midb stops near low + VTP until its shifter completes, where a 1 / 0.5 NMOS crowbarred mid into low; its gate, under that of the 1 / 0.5, keeps the power-up state of the select-2 shifter, which a 0.42 / 4 gate on midb turned} -460 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 60 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} -380 30 0 1 {name=l17 lab=mid}
 C {devices/lab_pin.sym} -380 60 0 1 {name=l18 lab=mid}
 C {devices/lab_pin.sym} -420 60 0 0 {name=l19 lab=midb}
 C {devices/lab_pin.sym} -380 90 0 1 {name=l20 lab=out}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -140 60 0 0 {name=M6 W=0.42 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -140 60 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

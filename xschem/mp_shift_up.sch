@@ -88,10 +88,6 @@ C {devices/ipin.sym} -700 -200 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -700 -170 0 0 {name=p2 lab=inb}
 C {devices/opin.sym} -700 -140 0 0 {name=p3 lab=out}
 C {devices/opin.sym} -700 -110 0 0 {name=p4 lab=outb}
-T {C_S, 4 x 4 um, about 35 fF: while top is below mid + VTP the writer cannot act, and outb rising with top sets the latch with out low, the open state; it outweighs every gate on outb, and holds at most top - mid, one VDD} 580 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 60 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 30 0 1 {name=l33 lab=outb}
-C {devices/lab_pin.sym} 640 90 0 1 {name=l34 lab=top}
 C {devices/iopin.sym} -700 -80 0 0 {name=p5 lab=bot}
 C {devices/iopin.sym} -700 -50 0 0 {name=p6 lab=mid}
 C {devices/iopin.sym} -700 -20 0 0 {name=p7 lab=top}

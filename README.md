@@ -97,7 +97,7 @@ tap_p2, D3 for tap_p3). The positive electrode's level at each target comes from
 block bench muxp_targets (`signoff sim sweeps/blocks.toml muxp_targets --corner C`,
 schematic): three muxp on the real positive pump at 5 kHz, each held at one target
 with 10.5 pF, 12 ms from a start near the settled levels, averaged over the last clock
-cycle, with C_H and D1's 0.42 / 4 rail-driver NMOS in muxp. The level at target 1
+cycle, with C_H and D1's 0.42 / 1 rail-driver NMOS in muxp. The level at target 1
 still rose by 6 to 18 mV/ms at the end, so it is a lower bound. The held differential
 adds the negative electrode at tap_n2 (see latch).
 
@@ -168,8 +168,9 @@ shortest bench of each block was also run once, outside CI, at the crossings tha
 specification's ranges allow (`make crossed`, sweeps/crossed.toml): sf and fs at each
 supply end against each temperature end, slow transistors at high supply and cold,
 fast at low supply and hot, and the passives against the transistors. The figures
-below are from that run, on the schematic, with D1's rail driver at its 0.42 / 4 NMOS
-in the latch and limiter benches (pump and negpeak hold no muxp). The limiter bench
+below are from that run, on the schematic; the latch and limiter benches (pump and
+negpeak hold no muxp) were run again with D1's rail driver at its 0.42 / 1 NMOS, and
+the table gives those runs. The limiter bench
 drives one muxp through its three taps from ideal taps at 2 and 3 VDD behind 50 MOhm,
 and its held level is the row limiter_held_crossed, at least 6 V.
 
@@ -181,14 +182,15 @@ and its held level is the row limiter_held_crossed, at least 6 V.
 | fs, 3.465 V, 70 C | 15.34 | 20.8 | 61.2 | 1.06 | 9.90 | -6.54 | 9.87 | 29.75 | 10.37 | 0.19 / 0.58 |
 | ss, high R and C, 3.465 V, 0 C | 15.12 | 19.0 | 53.6 | 0.92 | 9.96 | -6.59 | 9.55 | 18.75 | 10.39 | 0.19 / 0.76 |
 | ff, low R and C, 3.135 V, 70 C | 13.60 | 20.7 | 64.4 | 0.98 | 8.88 | -5.79 | 8.78 | 21.75 | 9.39 | 0.15 / 0.56 |
-| ss, low R and C, 3.135 V, 0 C | 13.39 | 18.5 | 35.1 | 0.96 | 8.89 | -5.86 | 8.46 | 21.75 | 9.40 | 0.16 / 0.67 |
-| ff, high R and C, 3.465 V, 70 C | 15.36 | 20.6 | 96.5 | 0.90 | 9.94 | -6.52 | 9.83 | 20.75 | 10.38 | 0.21 / 0.63 |
+| ss, low R and C, 3.135 V, 0 C | 13.39 | 18.5 | 35.1 | 0.96 | 8.89 | -5.86 | 8.46 | 21.75 | 9.40 | 0.15 / 0.67 |
+| ff, high R and C, 3.465 V, 70 C | 15.36 | 20.6 | 96.6 | 0.90 | 9.94 | -6.52 | 9.83 | 20.75 | 10.38 | 0.21 / 0.63 |
 
 What failed there: with sf at 3.135 V and 0 C the limiter bench held 1.13 V, because
 at the step to select 2 D1's rail driver, with a 1 / 0.5 NMOS, crowbarred tap_p2 into
 vdd while sel2b waited at vdd plus a threshold for xup2 to flip, and tap_p2 collapsed
 before it did (Design failures, "Step to select 2 collapsed tap_p2 with slow NMOS and
-fast PMOS, cold"). With the 0.42 / 4 NMOS every crossing holds at least 8.45 V there.
+fast PMOS, cold"). With a 0.42 / 4 NMOS, and with the 0.42 / 1 NMOS that replaced it
+(see Macro on the extracted cores), every crossing holds at least 8.45 V there.
 The held differential, ripple and peak negative-side current meet their limits at
 every crossing. The latch power is a row at typical only and is listed for reference.
 The release takes at most 29.75 cycles (fs at 3.465 V and 70 C, where it took 22.75 in
@@ -200,8 +202,9 @@ the device-rating rows, and D1's by at most 0.21 V. D3's well is at most 0.24 V
 forward (ff with high R and C). The whole macro was run at one crossing, sf at 3.135 V
 and 0 C, with the actuate bench (`signoff sim sweeps/crossed.toml actuate --corner
 sf_cold`, outside CI, schematic): pair a reached 13.72 V in 13.40 ms with a
-disturbance of 22.4 mV, and 13.71 V in 13.43 ms with the 1 / 0.5 NMOS, so the macro's
-pump rode through the step that collapsed the limiter bench. The wake run from zero
+disturbance of 22.4 mV with the 0.42 / 1 NMOS, as with the 0.42 / 4 one, and 13.71 V in
+13.43 ms with the 1 / 0.5 NMOS, so the macro's pump rode through the step that
+collapsed the limiter bench. The wake run from zero
 stops there with a timestep too small at 0.4 ms, as it does at the cold locked
 corners.
 
@@ -237,7 +240,7 @@ simulated.
 | clock_gen | samples run on the falling clock edge, shifts the clock to vdd, and makes phase_a and phase_b (complementary, no dead time, crossing near mid-rail) and phi1 and phi2 (non-overlapping by 37 to 65 ns, each rising through a res_high_po into its own MIM, both low while stopped) |
 | pump_pos | two cross-coupled doubler stages, 5 pF flying capacitors, 10 pF reservoirs stacked between taps; stage 2 driven between tap_p1 and tap_p2, its NMOS in a p-well at tap_p2; each output PMOS in its own n-well held at the higher of its flying node and tap |
 | pump_neg | the mirror, reaching tap_n1 and tap_n2; each output NMOS in its own isolated p-well held at the lower of its terminals, over a deep n-well at vss; the stage-1 input PMOS in an n-well at vdd |
-| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2), and the select shifters to the tap_p2 and tap_p3 domains, each with about 35 fF of C_S from outb to its top rail so that it powers up open while its domain is too low for its writer; the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2, held at tap_p2 under select 3 by cell 2 alone, has 0.3 pF of C_H to vdd |
+| muxp | one PMOS limiter cell per tap (S_k, S_Pk and about 1 pF of C_Pk) clocked in its own domain from the pump's flying nodes, a chain of diode-connected PMOS blocking elements (D1 with its n-well tied to tap_p2 while select 2 is up and otherwise to vdd through a switch gated by node2, D2 with cross-coupled well selectors, D3 with its n-well tied to its anode, node3), and the release path (S_D1 behind an NMOS guard with its gate at vdd, about 2.9 pF of C_D held at vss between releases, S_D2); the inner nodes of every limiter latch are pulled to a keep rail while their devices are off, node1 is held at vdd while select 2 is up, and node2, held at tap_p2 under select 3 by cell 2 alone, has 0.3 pF of C_H to vdd |
 | muxn | S1, the weakly-on NMOS in a p-well at tap_n2 with R_N (25 res_high_po segments, 1.34 MOhm at tt) at its source and its gate shifted from tap_n2, so the current is bounded by (VDD - VTH)/R_N at any pump voltage; S0 to vss with its own R_0, behind a PMOS guard with its gate at tap_n1; current-starved gate drives; a 1 / 1 blocking NMOS whose well selector to the cathode is two 48 / 0.5 devices in series |
 
 Every well and deep n-well junction of the drawn cores is a kit diode instance in
@@ -295,8 +298,8 @@ node3, and the tie and the rail driver of D1 and D2 stand beside it in 2.85 x 2 
 n-wells at tap_p2 (at tap_p3 for the tie of D2), with the driver's NMOS in the
 substrate. The MIM capacitors lie over the rows of their own leaf: C_P of each limiter cell
 (22 x 22 um) between cp and the cell's lo, the 4 x 4 um capacitors of each input
-shifter between its outputs and vss, C_S (4 x 4 um) of each domain shifter between outb
-and top, the 5 x 5 um capacitors of D1 and D2 between well and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
+shifter between its outputs and vss, the 5 x 5 um capacitors of D1 and D2 between well
+and anode, and C_D (38 x 38 um) and the 4 x 4 um guard capacitor of the release path at
 vss, so none spans more than one VDD. C_H (12 x 12 um, node2 to vdd) has a leaf of
 its own with no devices under it. The limiter cells and the release path
 bring the gates of both rows to the middle channel, so their NMOS and PMOS are placed
@@ -326,15 +329,15 @@ same way, each alone in a configuration of kind analog that is not kept.
 
 | Cell | Size (um) | Area (um2) | drc, KLayout deck and Magic's full rules | lvs, Magic and netgen |
 |---|---|---|---|---|
-| pair_core | 344.59 x 123.20 | 42453 | no violation | 259 devices and 25 ports match |
-| muxp_core | 211.04 x 119.01 | 25116 | no violation | 146 devices and 19 ports match |
+| pair_core | 344.59 x 123.20 | 42453 | no violation | 256 devices and 25 ports match |
+| muxp_core | 211.04 x 119.01 | 25116 | no violation | 143 devices and 19 ports match |
 | muxn_core | 123.76 x 71.96 | 8906 | no violation | 113 devices and 9 ports match |
 | mp_shift_in | 17.92 x 11.37 | 204 | no violation | 8 devices and 6 ports match |
-| mp_shift_up | 52.94 x 17.02 | 901 | no violation | 9 devices and 9 ports match |
-| mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 9 devices and 8 ports match |
+| mp_shift_up | 52.94 x 17.02 | 901 | no violation | 8 devices and 9 ports match |
+| mp_shift_up_substrate | 50.89 x 17.02 | 866 | no violation | 8 devices and 8 ports match |
 | mp_limiter | 33.99 x 22.40 | 761 | no violation | 18 devices and 9 ports match |
 | mp_limiter_isolated | 36.04 x 22.40 | 807 | no violation | 18 devices and 9 ports match |
-| mp_diode | 25.30 x 13.24 | 335 | no violation | 7 devices and 12 ports match |
+| mp_diode | 22.30 x 13.24 | 295 | no violation | 7 devices and 12 ports match |
 | mp_diode_tied | 3.74 x 3.70 | 14 | no violation | 1 device and 2 ports match |
 | mp_release | 55.52 x 38.40 | 2132 | no violation | 17 devices and 7 ports match |
 | mp_hold | 15.50 x 12.40 | 192 | no violation | C_H alone, with no subcircuit of its own in the schematic; matched in muxp_core and pair_core |
@@ -397,21 +400,34 @@ macro rows therefore stay on the schematic until the tracks are separated or shi
 and the extracted_core row of signoff/pending stays open.
 
 Both pairs woken together from zero and then held at 2 kHz (benches/wake_hold.sp) is
-run on the extracted cores at the two corners where the main job is most at risk,
-slow transistors and typical transistors each at 3.135 V and 0 C
-(sweeps/wake_extracted.toml, `make wake-extracted`, outside CI), against the 12 V of
-the held-differential row. Each figure below is from a single run of that bench on the
-design of this description, with trapezoidal steps of at most 1 us.
+run on the extracted cores at the five locked corners and at typical transistors,
+3.135 V and 0 C (sweeps/wake_extracted.toml, `make wake-extracted`, outside CI),
+against the 12 V of the held-differential row and the 25 ms of the start-up row
+(wake_held_differential and wake_startup there). Each figure below is from a single
+run of that bench on the design of this description, with trapezoidal steps of at most
+1 us. The held differential is the lower pair's mean over the last millisecond at 42
+ms, the taps are averaged over the same millisecond, and t90 is the later pair's time
+from enable to 90 % of that held differential; the clock runs at 5 kHz to 26 ms and at
+2 kHz after.
 
-| Corner | Held differential, lower pair (V) | tap_p2 at the end (V) | tap_p3 at the end (V) |
-|---|---|---|---|
-| ss, 3.135 V, 0 C | 13.76 | 6.01 | 8.75 |
-| tt, 3.135 V, 0 C | 13.73 | 5.97 | 8.67 |
+| Corner | Held differential, lower pair (V) | t90 (ms) | tap_p2 at the end (V) | tap_p3 at the end (V) |
+|---|---|---|---|---|
+| tt | 14.65 | 20.70 | 6.28 | 9.12 |
+| ss_cold | 13.76 | 20.62 | 6.01 | 8.75 |
+| ss_hot | 14.11 | 19.90 | 5.99 | 8.70 |
+| ff_cold | 15.19 | 21.30 | 6.55 | 9.46 |
+| ff_hot | none | none | | |
+| tt, 3.135 V, 0 C | 13.73 | 21.10 | 5.97 | 8.67 |
 
-At typical transistors select 3 closes at 14.5 ms with both positive electrodes at
-3.0 V, because a dwell of 16 cycles is shorter than the limiter's time constant, and
-tap_p2 dips from 5.83 to 5.41 V and recovers. The same run with both cores from their
-schematic holds 13.88 V. The mean over the last millisecond at 42 ms is given.
+At ff_hot the run stops with a timestep too small at the first pump edge (0.3 ms,
+well1a of pump_neg), also with steps of at most 0.25, 0.4 and 2 us and with Gear; with
+0.5, 0.6 and 0.75 us it stops at 1.0 ms (set of clock_gen). A run of the same deck to
+0.95 ms with steps of at most 0.6 us, by hand, had xup2 of pair a open from the first
+pump edge on (sel2 at vdd and sel2b at tap_p2 by 0.7 ms) and tap_p2 rising through 5.25
+V. Whether each select-2 shifter powers up open depends on the capacitance on sel2b
+(Design failures, "Select-2 shifter powered up closed on the extracted cores"). These
+runs hold the extracted cores only in the wake; the macro rows of the Results section
+stay on the schematic.
 
 With the sequencer of this description, second_negative and negative_open on the
 extracted cores at tt read -1.65 and -1.81 VDD, against -1.65 and -1.82 VDD on the
