@@ -725,8 +725,12 @@ at 0.6 ms and the ss_cold run at 0.3 ms, so neither was kept.
 
 With the NMOS at 0.42 / 1 (see "Select-2 shifter powered up closed on the extracted
 cores") the runs to 1.5 ms stopped at ff_cold (0.6 ms), ss_cold (0.3 ms) and tt (0.6
-ms) with steps of at most 20 us, and at ff_cold and ss_cold with 10, 5 or 3 us. The
-wake deck now takes steps of at most 5 us, with which tt, ss_hot and ff_hot run through,
+ms) with steps of at most 20 us, and at ff_cold and ss_cold with 10, 5 or 3 us; at
+ss_cold also with 2 and 1 us, while the ff_cold runs with 2 and 1 us had not reached
+1.5 ms after about 20 minutes, among many other runs, and were stopped by hand. Whole
+runs with 2 us took 6 minutes at ss_hot and ff_hot, with the figures of 5 us, and had
+not finished after 22 minutes at tt and ff_cold, where they were stopped. The wake
+deck now takes steps of at most 5 us, with which tt, ss_hot and ff_hot run through,
 so the start-up row is measured there. At a stop every node of clock_gen is still: in a
 run with a MIM in the select shifters that stopped at ff_cold at 0.597368 ms, no node
 of the macro moved by more than 10 nV over the last 15 timepoints, and on that design
@@ -794,9 +798,11 @@ Select-2 shifter powered up closed on the extracted cores
 
 Both pairs woken together from zero on their extracted cores (wake_hold, ``make
 wake-extracted``) failed at ss_cold once D1's rail-driver NMOS was 0.42 / 4: with
-steps of at most 0.5 us the run had not finished after 90 minutes, where each run of
-the design that starts as it should takes about 20 under the same load, because a
-stalled pump takes steps of nanoseconds.
+steps of at most 0.5 us the run did not finish within the bench's time-out of 150
+minutes, so neither its held differential nor its start-up was measured, where each
+run of the design that starts as it should takes about 20 minutes under the same load,
+because a stalled pump takes steps of nanoseconds.
+
 While a domain is below its mid rail plus abs(VTP), the clamp PMOS of its shifter
 (mp_shift_up) stays off, so its writer cannot act and the outputs keep the state that
 the cross-coupled 0.42 / 20 keepers took as the supplies rose, which stray capacitance
@@ -827,17 +833,18 @@ one edge at 18.7 ms during a ramp to target 3):
   with sel2 at 3.91 V and tap_p2 at 3.96 V at 8 ms.
 - The rail-driver NMOS at 0.42 / 1, with 0.42 um2 of gate under the 0.5 um2 of the 1 /
   0.5 device that powered up open: in the extracted netlist with the NMOS set to 0.42 /
-  1, xup2 came up open (sel2 at vdd, sel2b at tap_p2 by 1 ms), the held-reset run dipped to 4.56 V and recovered to 5.68 V, and the limiter
-  bench at sf, 3.135 V, 0 C held 8.46 V, as with 1 / 1 and 0.42 / 2 before. Its W/L
-  is a fifth of the 1 / 0.5 device's, which crowbarred tap_p2 there.
+  1, xup2 came up open (sel2 at vdd, sel2b at tap_p2 by 1 ms), the held-reset run
+  dipped to 4.56 V and recovered to 5.68 V, and the limiter bench at sf, 3.135 V, 0 C
+  held 8.46 V, as with 1 / 1 and 0.42 / 2 before. Its W/L is a fifth of the 1 / 0.5
+  device's, which crowbarred tap_p2 there.
 
 The rail-driver NMOS is now 0.42 / 1; the leaf mp_diode is 3 um narrower and the
-outline of pair_core did not change. Its power-up state still rests on a balance of
-capacitance: with 5 fF or 10 fF more from sel2b to vss, as above, xup2 came up closed
-again. A shifter that powers up open by design needs a
-keeper that lifts outb with more drive than top - mid - 2 abs(VTP), which the held-reset
-run at ss_cold (domain span about 2.35 V across xup3b) shows is also what its step
-down lacks; that is not built. The start-up of the wake on the extracted cores is now
+outline of pair_core did not change. xup2's power-up state still rests on a balance
+of capacitance: with 5 fF or 10 fF more from sel2b to vss, as above, it came up closed
+again. A shifter that powers up open by design needs a keeper that lifts outb with
+more drive than top - mid - 2 abs(VTP), which the held-reset run at ss_cold (a domain
+span of about 2.35 V across xup3b) shows that its step down lacks too; that is not
+built. The start-up of the wake on the extracted cores is now
 the row wake_startup of sweeps/wake_extracted.toml, beside its held differential, at
 the five locked corners and at typical transistors, 3.135 V, 0 C. With the 0.42 / 1
 NMOS that wake holds 13.73 to 15.19 V with t90 19.9 to 21.3 ms at tt, ss_cold, ss_hot,

@@ -41,8 +41,9 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 1062 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on d36719c, whose circuits and RTL are those of this description. The core
+cores, empty HOME, one other simulation running, 1743 s, SIGNOFF OPEN for hvgm and
+SIGNOFF PASS for pair_core) on a0f9288, whose circuits and RTL are those of this
+description. The core
 of a pair is drawn (see Layout), and the macro on the extracted cores is a separate
 run outside CI (see Macro on the extracted cores), so no figure in this table is from
 an extracted netlist, and the model is not built yet, so none is from the model.
@@ -55,11 +56,11 @@ ss_cold, ss_hot and tt.
 | ripple (mV) | at most 100 | 21.2 | 21.1 | 24.0 | 18.7 | 17.2 | latch |
 | latch power (nW) | at most 1000 at tt (stretch 400) | 47.2 | | | | | latch |
 | actuate time (ms) | at most 25 | 12.8 | 12.6 | 12.2 | 13.2 | 12.8 | actuate |
-| disturbance (mV) | at most 200 | 55.4 | 26.8 | 37.6 | 218.5 | 102.5 | actuate |
-| start-up t90 (ms) | at most 25 | 21.3 | none | none | 22.1 | 21.5 | wake |
+| disturbance (mV) | at most 200 | 55.5 | 26.8 | 37.6 | 207.2 | 102.5 | actuate |
+| start-up t90 (ms) | at most 25 | 21.3 | none | 20.5 | none | 21.5 | wake |
 | peak negative-side current (uA), both supply ends, 12 samples at tt | at most 5 | 1.02 | 0.91 | 0.92 | 1.13 | 1.13 | negpeak |
 | device ratings, stress (V) | at least 0 | -0.38 | -0.41 | -0.33 | -0.37 | -0.31 | stress |
-| device ratings, wake (V) | at least 0 | -0.43 | none | none | -0.44 | -0.40 | wake |
+| device ratings, wake (V) | at least 0 | -0.43 | none | -0.47 | none | -0.40 | wake |
 | device ratings, held reset (V) | at least 0 | -0.38 | -0.42 | -0.33 | -0.37 | -0.31 | stress_reset |
 | negative electrodes 4 ms after a second negative switch (VDD) | at most -1.2 | -1.65 | -1.64 | -1.68 | -1.63 | -1.65 | second_negative |
 | negative electrode 4 ms after the other pair's switch opens (VDD) | at most -1.2 | -1.82 | -1.79 | -1.84 | -1.80 | -1.84 | negative_open |
@@ -68,15 +69,15 @@ A held differential is given only while every electrode still rises over the 2 m
 window, so each is a lower bound. The disturbance is given only where pair b moves by
 at most 1 mV/ms before the ramp. Pair b is preloaded near its settled level at each
 corner, because a held electrode settles against its own leakage with a time constant
-of tens of milliseconds. Settled that way, pair b rises by 218 mV at ff_cold while
+of tens of milliseconds. Settled that way, pair b rises by 207 mV at ff_cold while
 pair a ramps, over the limit. It is also missed at ff_hot when pair b is still
 charging as pair a is asked, measured over the 25 ms after the request against the
 same run with pair a never asked. The wake run from zero stops with a timestep too
 small at ss_cold at the first gated clock edge (0.3 ms, gate_n of clock_gen) and at
-ss_hot at 0.6 ms (gate of clock_gen, at a clock edge), so neither t90 nor its rating
-is measured there. At ss_hot it ran through to 20.5 ms before D1's rail driver in muxp
-took its 0.42 / 4 NMOS, the change that let ff_cold through again; the attempts to let
-it through are in the design failures. The worst devices are the first-edge junctions
+ff_cold at 0.6 ms (gate of clock_gen, at a clock edge), so neither t90 nor its rating
+is measured there. Which corners stop has changed with each change to muxp; the deck
+takes steps of at most 5 us, with which tt, ss_hot and ff_hot run through, and the
+attempts to let the others through are in the design failures. The worst devices are the first-edge junctions
 of the pumps (pump_neg stage 2 when a discharged electrode joins tap_n2, pump_pos
 stage 1 at the first edges from zero), D2 of muxp at the step to select 3, the first
 edge of limiter cell 2, and D3 of muxp as the held-reset run starts its release at
@@ -111,36 +112,37 @@ adds the negative electrode at tap_n2 (see latch).
 ### CPU time
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from
-its deck to its last log line in the whole run of the Results section (1062 s on
-d36719c, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
-runs at once on 8 cores and no other load. The minutes at tt are read from the times
-of each run's deck and last log file. The wake runs at ss_cold and ss_hot stop at 0.3
-and 0.6 ms, and no run reached its time-out. Each bench ran about three times faster
-there than in the whole run on 8ae9028 (3310 s and 387 CPU-minutes, with the same
-benches, a design without the 0.42 / 4 rail-driver NMOS, and the wake stopping at
-ss_cold and ff_cold): actuate took 3.0 minutes at tt against 10.4. Earlier whole runs
-took 2790 s and 277 CPU-minutes (without second_negative and negative_open), 2644 s
-and 285 CPU-minutes (the wake at ff_hot stopped at its 35-minute time-out, added by
-hand), and 4077 s and 506 CPU-minutes. So the run time depends on the machine by a
-factor of three or more.
+its deck to its last log line in the whole run of the Results section (1743 s on
+a0f9288, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+runs at once on 8 cores and one other simulation running. The minutes at tt are read
+from the times of each run's deck and last log file. The wake runs at ss_cold and
+ff_cold stop at 0.3 and 0.6 ms, and no run reached its time-out. Each bench ran about
+1.8 times slower there than in the whole run on d36719c (1062 s and 125 CPU-minutes,
+no other load, the wake with steps of at most 20 us): latch took 0.8 minutes at tt
+against 0.4, and actuate 6.2 against 3.0. The run on 8ae9028 took 3310 s and 387
+CPU-minutes, and earlier whole runs took 2790 s and 277 CPU-minutes (without
+second_negative and negative_open), 2644 s and 285 CPU-minutes (the wake at ff_hot
+stopped at its 35-minute time-out, added by hand), and 4077 s and 506 CPU-minutes. So
+the run time depends on the machine by a factor of three or more.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.4 | 0.4 | 2.0 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.2 (a run) | 0.2 | 5.5 |
-| actuate | 29 ms at 5 kHz | 5 | 3.0 | 3.0 to 3.1 | 15.2 |
-| wake | 40 ms at 5 kHz from zero, Gear, every node saved | 5 | 4.9 | 0.1 to 4.9 | 14.7 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 6.4 | 6.2 to 6.4 | 31.6 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 6.2 | 6.1 to 6.3 | 31.2 |
-| second_negative | 20 ms at 5 kHz | 5 | 1.9 | 1.8 to 2.2 | 9.9 |
-| negative_open | 27 ms at 5 kHz | 5 | 2.5 | 2.4 to 2.6 | 12.4 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.2 (a run) | 0.2 to 0.3 | 2.5 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.8 | 0.8 to 0.9 | 4.1 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 9.3 |
+| actuate | 29 ms at 5 kHz | 5 | 6.2 | 6.0 to 6.4 | 30.9 |
+| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, every node saved | 5 | 9.4 | 0.3 to 9.8 | 29.5 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 11.2 | 10.9 to 11.4 | 55.5 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 10.1 | 8.5 to 10.1 | 47.2 |
+| second_negative | 20 ms at 5 kHz | 5 | 2.8 | 2.7 to 2.9 | 14.1 |
+| negative_open | 27 ms at 5 kHz | 5 | 3.6 | 3.0 to 3.6 | 17.3 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 (a run) | 0.3 to 0.4 | 3.1 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.1 s | 0.1 s | 0.0 |
-| all | | | | | 125 |
+| all | | | | | 211 |
 
-That is under the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
-land within its 120 minutes, and over the aim of 100; on the machine of the run on
-8ae9028 the same benches would be over the limit. A clock edge costs about 100
+That is over the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
+land within its 120 minutes, and over the aim of 100. The same benches, with the wake
+at steps of at most 20 us and running through at two corners, took 125 CPU-minutes in
+the run on d36719c. A clock edge costs about 100
 accepted timepoints at tt in a running hold, in about twenty events spread over the
 clock sampler, the phases, the pump plates and the muxp limiter cells, and about 45
 even with the pump stopped, spent in the bench's clock buffer and the sampler's input
