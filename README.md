@@ -41,9 +41,10 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, one other simulation running, 1743 s, SIGNOFF OPEN for hvgm and
-SIGNOFF PASS for pair_core) on a0f9288, whose circuits and RTL are those of this
-description. The core
+cores, empty HOME, no other load, 1211 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on 6011395, whose circuits and RTL are those of this description; a run on
+a0f9288, with the same circuits and one other simulation running, gave the same
+figures in 1743 s. The core
 of a pair is drawn (see Layout), and the macro on the extracted cores is a separate
 run outside CI (see Macro on the extracted cores), so no figure in this table is from
 an extracted netlist, and the model is not built yet, so none is from the model.
@@ -112,37 +113,37 @@ adds the negative electrode at tap_n2 (see latch).
 ### CPU time
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from
-its deck to its last log line in the whole run of the Results section (1743 s on
-a0f9288, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
-runs at once on 8 cores and one other simulation running. The minutes at tt are read
-from the times of each run's deck and last log file. The wake runs at ss_cold and
-ff_cold stop at 0.3 and 0.6 ms, and no run reached its time-out. Each bench ran about
-1.8 times slower there than in the whole run on d36719c (1062 s and 125 CPU-minutes,
-no other load, the wake with steps of at most 20 us): latch took 0.8 minutes at tt
-against 0.4, and actuate 6.2 against 3.0. The run on 8ae9028 took 3310 s and 387
-CPU-minutes, and earlier whole runs took 2790 s and 277 CPU-minutes (without
+its deck to its last log line in the whole run of the Results section (1211 s on
+6011395, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+runs at once on 8 cores and no other load. The minutes at tt are read from the times
+of each run's deck and last log file. The wake runs at ss_cold and ff_cold stop at 0.3
+and 0.6 ms, and no run reached its time-out. Each bench ran about 1.2 times slower
+there than in the whole run on d36719c (1062 s and 125 CPU-minutes, the wake with
+steps of at most 20 us): latch took 0.6 minutes at tt against 0.4, and actuate 3.3
+against 3.0. The run on a0f9288, with one other simulation running, took 1743 s and
+211 CPU-minutes. The run on 8ae9028 took 3310 s and 387 CPU-minutes, and earlier
+whole runs took 2790 s and 277 CPU-minutes (without
 second_negative and negative_open), 2644 s and 285 CPU-minutes (the wake at ff_hot
 stopped at its 35-minute time-out, added by hand), and 4077 s and 506 CPU-minutes. So
 the run time depends on the machine by a factor of three or more.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.8 | 0.8 to 0.9 | 4.1 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 9.3 |
-| actuate | 29 ms at 5 kHz | 5 | 6.2 | 6.0 to 6.4 | 30.9 |
-| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, every node saved | 5 | 9.4 | 0.3 to 9.8 | 29.5 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 11.2 | 10.9 to 11.4 | 55.5 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 10.1 | 8.5 to 10.1 | 47.2 |
-| second_negative | 20 ms at 5 kHz | 5 | 2.8 | 2.7 to 2.9 | 14.1 |
-| negative_open | 27 ms at 5 kHz | 5 | 3.6 | 3.0 to 3.6 | 17.3 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 (a run) | 0.3 to 0.4 | 3.1 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 | 0.5 to 0.6 | 2.8 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 6.6 |
+| actuate | 29 ms at 5 kHz | 5 | 3.3 | 3.3 to 3.7 | 17.2 |
+| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, every node saved | 5 | 5.6 | 0.1 to 5.6 | 16.9 |
+| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 7.3 | 7.0 to 7.6 | 36.4 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 7.1 | 6.7 to 7.5 | 35.5 |
+| second_negative | 20 ms at 5 kHz | 5 | 2.1 | 2.0 to 2.2 | 10.4 |
+| negative_open | 27 ms at 5 kHz | 5 | 2.9 | 2.7 to 2.9 | 14.2 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 (a run) | 0.2 to 0.3 | 2.6 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.1 s | 0.1 s | 0.0 |
-| all | | | | | 211 |
+| all | | | | | 143 |
 
-That is over the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
-land within its 120 minutes, and over the aim of 100. The same benches, with the wake
-at steps of at most 20 us and running through at two corners, took 125 CPU-minutes in
-the run on d36719c. A clock edge costs about 100
+That is under the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
+land within its 120 minutes, and over the aim of 100; with one other simulation
+running the same run took 211, over that limit. A clock edge costs about 100
 accepted timepoints at tt in a running hold, in about twenty events spread over the
 clock sampler, the phases, the pump plates and the muxp limiter cells, and about 45
 even with the pump stopped, spent in the bench's clock buffer and the sampler's input
