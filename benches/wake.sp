@@ -16,8 +16,8 @@ vtb0 target_b0_source 0 {vddl}
 vna negative_a_source 0 {vddl}
 vnb negative_b_source 0 {vddl}
 
-* Steps of at most 5 us: with 20 us the run at ss_hot stopped with a timestep too small
-* at 0.6 ms, which 5 us and 2 us ran through.
+* Steps of at most 5 us: with 20 us the run at tt stopped with a timestep too small at
+* 0.6 ms; with 5 us tt, ss_hot and ff_hot run through, and ss_cold and ff_cold stop.
 .tran 1u 40m 0 5u
 * the stop time is written out, because the stress measurement reads it from .tran
 .control

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 400 -200 0 1 {name=l14 lab=tie}
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l15 lab=tieb}
 C {devices/lab_pin.sym} 400 -170 0 1 {name=l16 lab=well}
 T {rail driver, out at low while midb is high and at mid while it is low} -460 -20 0 0 0.2 0.2 {}
-T {M6 0.42 / 1: midb stops near low + VTP until its shifter completes, where a 1 / 0.5 NMOS crowbarred mid into low; its gate, under that of the 1 / 0.5, keeps the power-up state of the select-2 shifter, which a 0.42 / 4 gate on midb turned} -460 0 0 0 0.2 0.2 {}
+T {M6 0.42 / 1: midb stops near low + VTP until its shifter completes, where a 1 / 0.5 NMOS crowbarred mid into low; less gate than the 1 / 0.5, because more gate on midb latched the select-2 shifter closed at power-up} -460 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 60 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
