@@ -26,7 +26,9 @@ vnb negative_b_source 0 pwl(0 0 600u 0 600.02u {vddl})
 
 .tran 1u 85m 0 20u
 .control
-save all
+* Only the node voltages that the ratings read are saved: save all also keeps three
+* internal body nodes of each transistor, and wrote over 1 GB a run.
+save `python3 $ROOT/scripts/stress.py --netlist run.sp --saves`
 run
 write stress.raw
 .endc

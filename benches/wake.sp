@@ -21,7 +21,9 @@ vnb negative_b_source 0 {vddl}
 .tran 1u 40m 0 5u
 * the stop time is written out, because the stress measurement reads it from .tran
 .control
-save all
+* Only the node voltages that the ratings read are saved: save all also keeps three
+* internal body nodes of each transistor, and wrote over 1 GB a run.
+save `python3 $ROOT/scripts/stress.py --netlist run.sp --saves` v(run) v(pair_a_pos) v(pair_a_neg) v(pair_b_pos) v(pair_b_neg)
 run
 write wake.raw
 

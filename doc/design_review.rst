@@ -212,7 +212,8 @@ corners, and row 32 from the same wake as row 30 after the fix of row 31.
    * - 23
      - No stress run rates power-up from zero.
      - medium
-     - The wake run saves every node and the stress measurement rates it.
+     - The wake run saves every node that a rated device touches, and the stress
+       measurement rates it.
      - wake (device_ratings_wake)
    * - 24
      - R_N and R_0 are single 1330 um strips that no layout draws, and the well

@@ -424,6 +424,15 @@ def flatten(netlist, macros, extracted=()):
     return devices
 
 
+def saved_nodes(devices):
+    """The nodes whose voltages the ratings read, for a deck's save command."""
+    nodes = {node for _, _, kind, _, full in devices if CHECKS[kind] for node in full}
+    nodes.discard("0")
+    if not nodes:
+        raise StressError("the netlist holds no rated kit device")
+    return sorted(nodes)
+
+
 def read_raw(path):
     """Return (names, table) of the first plot of an ngspice raw file."""
     try:
@@ -629,12 +638,20 @@ def main(argv=None):
     parser.add_argument("--held-from", type=time_argument, default=0.0,
                         help="with --after, a rating counts as held if it was held from this instant (s), "
                              "so that a settling start is left out")
+    parser.add_argument("--saves", action="store_true",
+                        help="print only the voltage vectors that the ratings read, for the deck's save "
+                             "command, and read no waveforms")
     arguments = parser.parse_args(argv)
     try:
         netlist = parse_netlist(arguments.netlist)
         stop = stop_time(netlist)
         devices = flatten(netlist, {name.lower() for name in arguments.macro},
                           {name.lower() for name in arguments.extracted})
+        if arguments.saves:
+            if arguments.raw or arguments.after is not None or arguments.held_from:
+                raise StressError("--saves reads no waveforms and takes no --raw, --after or --held-from")
+            print(" ".join(f"v({node})" for node in saved_nodes(devices)))
+            return 0
         raw = arguments.raw
         if raw is None:
             raw = os.path.join(os.path.dirname(arguments.netlist[0]), raw_name(netlist))

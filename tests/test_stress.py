@@ -568,3 +568,64 @@ def test_bad_held_instant_fails(tmp_path, arguments):
     result, figures = run("stress_devices.sp", tmp_path / "l.raw", *arguments)
     assert result.returncode == 2
     assert "margin_v" not in figures
+
+
+# the save list that a deck asks of the script before its run
+
+def saves(netlist, *options):
+    result = subprocess.run([sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist), "--saves"]
+                            + list(options), capture_output=True, text=True)
+    return result, result.stdout.split()
+
+
+def test_saves_known_answer():
+    # the bench's own kit device is rated, so its nodes are saved; ground is not
+    result, listed = saves("stress_bench.sp")
+    assert result.returncode == 0, result.stderr
+    assert listed == ["v(select)", "v(vddl)", "v(xhvgm.n1)", "v(xhvgm.n2)", "v(xhvgm.n3)",
+                      "v(xhvgm.n4)", "v(xlogic.n2)"]
+    # ports take the node they are given, a global keeps its name, a node on no device is left out
+    result, listed = saves("stress_mapping.sp")
+    assert result.returncode == 0, result.stderr
+    assert listed == ["v(high)", "v(low)", "v(vpwr)", "v(xhvgm.xcell.drain)", "v(xhvgm.xcell.well)"]
+
+
+def test_saves_leave_out_unrated_devices():
+    # the resistor carries no rating, so vdd and vss, on it alone, are not saved
+    result, listed = saves("stress_devices.sp")
+    assert result.returncode == 0, result.stderr
+    assert len(listed) == 28
+    assert "v(xhvgm.nfet1_d)" in listed
+    assert not {"v(xhvgm.vdd)", "v(xhvgm.vss)", "v(vdd)", "v(vss)"} & set(listed)
+
+
+@pytest.mark.parametrize("netlist", ["stress_devices.sp", "stress_devices_swapped.sp"])
+def test_saves_are_what_the_ratings_read(tmp_path, capsys, netlist):
+    result, listed = saves(netlist)
+    assert result.returncode == 0, result.stderr
+    waves = device_waves({("nfet", 2): {"g": 5.0}})
+    kept = {name: values for name, values in waves.items() if name == "time" or name in listed}
+    assert len(kept) == len(listed) + 1
+    write_raw(tmp_path / "s.raw", kept)
+    code, out, err, figures = call(capsys, netlist, tmp_path / "s.raw")
+    assert code == 0, err
+    assert figures["margin_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    ("stress_no_macro.sp", "no instance of hvgm"),
+    ("stress_unknown_model.sp", "no rating known for sky130_fd_pr__nokit"),
+    ("stress_count_x.sp", "3 terminals for sky130_fd_pr__nfet_g5v0d10v5"),
+    ("no_such_netlist.sp", "cannot read netlist"),
+])
+def test_saves_netlist_faults_fail(netlist, message):
+    # an empty list would leave the deck to save nothing the ratings need
+    result, listed = saves(netlist)
+    assert result.returncode != 0 and listed == []
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("options", [["--raw", "x.raw"], ["--after", "1m"]])
+def test_saves_take_no_waveform_options(options):
+    result, listed = saves("stress_devices.sp", *options)
+    assert result.returncode != 0 and listed == []

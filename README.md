@@ -132,8 +132,8 @@ the run time depends on the machine by a factor of three or more.
 | latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 | 0.5 to 0.6 | 2.8 |
 | negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 6.6 |
 | actuate | 29 ms at 5 kHz | 5 | 3.3 | 3.3 to 3.7 | 17.2 |
-| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, every node saved | 5 | 5.6 | 0.1 to 5.6 | 16.9 |
-| stress | 50 ms at 5 kHz, Gear, every node saved | 5 | 7.3 | 7.0 to 7.6 | 36.4 |
+| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, the rated nodes saved | 5 | 5.6 | 0.1 to 5.6 | 16.9 |
+| stress | 50 ms at 5 kHz, Gear, the rated nodes saved | 5 | 7.3 | 7.0 to 7.6 | 36.4 |
 | stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 7.1 | 6.7 to 7.5 | 35.5 |
 | second_negative | 20 ms at 5 kHz | 5 | 2.1 | 2.0 to 2.2 | 10.4 |
 | negative_open | 27 ms at 5 kHz | 5 | 2.9 | 2.7 to 2.9 | 14.2 |
