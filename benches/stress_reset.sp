@@ -28,7 +28,9 @@ vnb negative_b_source 0 pwl(0 0 600u 0 600.02u {vddl})
 .control
 * Only the node voltages that the ratings read are saved: save all also keeps three
 * internal body nodes of each transistor, and wrote over 1 GB a run.
-save `python3 $ROOT/scripts/stress.py --netlist run.sp --saves`
+* ngspice lowers the case of a control line, though not of a value that setcs sets
+setcs rating_script = '$ROOT/scripts/stress.py'
+save `python3 $rating_script --netlist run.sp --saves`
 run
 write stress.raw
 .endc

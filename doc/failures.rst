@@ -940,11 +940,14 @@ Rated benches filled the disk
 The wake, stress and stress_reset decks saved every vector (``save all``). With the
 kit's transistors that is three internal body nodes of each device besides the
 circuit's nodes: 2100 vectors, of which 1542 were body nodes, over 60 000 to 71 000
-timepoints. Each run wrote 1.0 to 1.3 GB, a whole CI run about 15 GB, and one CI
-run stopped with no space left on the device during the rated benches. The decks now
+timepoints. Each run wrote 1.0 to 1.3 GB, a whole CI run about 15 GB, and one CI run
+stopped with no space left on the device during the rated benches. The decks now
 save only the node voltages that the ratings read, listed by the stress measurement
 itself from the run's netlist before the run (``--saves``), and the wake deck also
-saves the nodes its measures read. At tt on the schematic the stress run saved 277
-vectors and wrote 163 MB, and the wake run 138 MB, with every figure the same as
-before to the two decimals that the results table gives: stress -0.3803 V, wake
--0.4266 V, t90 21.3 ms.
+saves the nodes its measures read. ngspice lowers the case of a control line, so the
+first such decks, run from a clone whose path held capitals, found no script, saved
+nothing and gave no rating; the script's path is now set with setcs, which keeps its
+case, and a test runs the decks' two lines from such a folder. At tt on the
+schematic the stress run saved 277 vectors and wrote 163 MB, and the wake run 138
+MB, with every figure the same as before to the two decimals that the results table
+gives: stress -0.3803 V, wake -0.4266 V, t90 21.3 ms.

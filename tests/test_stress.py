@@ -629,3 +629,57 @@ def test_saves_netlist_faults_fail(netlist, message):
 def test_saves_take_no_waveform_options(options):
     result, listed = saves("stress_devices.sp", *options)
     assert result.returncode != 0 and listed == []
+
+
+ROOT = os.path.join(HERE, "..")
+KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "ngspice",
+                          "sky130.lib.spice")
+
+
+def deck_save_lines(deck):
+    """The lines of a rated bench deck that set the script's path and ask for its list."""
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        lines = handle.read().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("setcs rating_script"))
+    return lines[start:start + 2]
+
+
+RATED_DECKS = ["stress.sp", "stress_reset.sp", "wake.sp"]
+
+
+def test_rated_decks_ask_alike():
+    # the run below stands for each rated deck, so they must ask for the list in the same words
+    asked = [deck_save_lines(deck) for deck in RATED_DECKS]
+    assert all(lines[0] == asked[0][0] for lines in asked)
+    assert all(lines[1].rsplit("`", 1)[0] == asked[0][1].rsplit("`", 1)[0] for lines in asked)
+
+
+def test_deck_saves_from_a_mixed_case_root(tmp_path):
+    # ngspice lowers the case of control lines, so a root with capitals must still be found
+    root = tmp_path / "MixedCase"
+    (root / "scripts").mkdir(parents=True)
+    shutil.copy(SCRIPT, root / "scripts" / "stress.py")
+    setcs, save = [line.replace("$ROOT", str(root)) for line in deck_save_lines(RATED_DECKS[0])]
+    save = save.split("`")
+    save = "`".join(save[:2]) + "`"
+    (root / "run.sp").write_text("\n".join([
+        "a rated deck's save list",
+        f".lib {KIT_MODELS} tt",
+        ".subckt hvgm a y vdd",
+        "xn y a 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5",
+        "xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5",
+        ".ends",
+        "xhvgm in out vdd hvgm",
+        "vdd vdd 0 3.3",
+        "vin in 0 pulse(0 3.3 1n 1n 1n 5n 10n)",
+        ".tran 0.1n 20n",
+        ".control", setcs, save, "run", "write run.raw", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=root, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    variables, _ = stress.read_raw(str(root / "run.raw"))
+    assert [name for name, _ in variables] == ["time", "v(in)", "v(out)", "v(vdd)"]
+    result = subprocess.run([sys.executable, SCRIPT, "--netlist", str(root / "run.sp")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["rated_devices"] == 2
