@@ -41,10 +41,10 @@ benches drive the analog top's clock through one as well.
 The figures below are on the schematic at the five locked corners, with junction areas
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
-cores, empty HOME, no other load, 1211 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on 6011395, whose circuits and RTL are those of this description; a run on
-a0f9288, with the same circuits and one other simulation running, gave the same
-figures in 1743 s. The core
+cores, empty HOME, no other load, 1383 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
+pair_core) on ce22de6, whose circuits and RTL are those of this description; runs on
+6011395, with the same circuits and every node saved, and on a0f9288, with one other
+simulation running, gave the same figures. The core
 of a pair is drawn (see Layout), and the macro on the extracted cores is a separate
 run outside CI (see Macro on the extracted cores), so no figure in this table is from
 an extracted netlist, and the model is not built yet, so none is from the model.
@@ -113,37 +113,41 @@ adds the negative electrode at tap_n2 (see latch).
 ### CPU time
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from
-its deck to its last log line in the whole run of the Results section (1211 s on
-6011395, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+its deck to its last log line in the whole run of the Results section (1383 s on
+ce22de6, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
 runs at once on 8 cores and no other load. The minutes at tt are read from the times
 of each run's deck and last log file. The wake runs at ss_cold and ff_cold stop at 0.3
-and 0.6 ms, and no run reached its time-out. Each bench ran about 1.2 times slower
-there than in the whole run on d36719c (1062 s and 125 CPU-minutes, the wake with
-steps of at most 20 us): latch took 0.6 minutes at tt against 0.4, and actuate 3.3
-against 3.0. The run on a0f9288, with one other simulation running, took 1743 s and
-211 CPU-minutes. The run on 8ae9028 took 3310 s and 387 CPU-minutes, and earlier
-whole runs took 2790 s and 277 CPU-minutes (without
-second_negative and negative_open), 2644 s and 285 CPU-minutes (the wake at ff_hot
-stopped at its 35-minute time-out, added by hand), and 4077 s and 506 CPU-minutes. So
-the run time depends on the machine by a factor of three or more.
+and 0.6 ms, and no run reached its time-out. The rated benches save only the nodes
+that the ratings read; build/ held 2.0 GB at the end of the run, where a run that
+saved every node wrote about 15 GB of waveforms. The run on 6011395, which saved every
+node, took 1211 s and 143 CPU-minutes. There stress took 36.4 CPU-minutes against
+39.3, and negative_open, which saves seven nodes in both runs, 14.2 against 18.9, while
+latch and negpeak ran faster here, so the machine, not the saving, made the
+difference. The run on d36719c took 1062 s and 125 CPU-minutes (the wake with steps of
+at most 20 us), the run on a0f9288, with one other simulation running, 1743 s and 211
+CPU-minutes, and the run on 8ae9028 3310 s and 387 CPU-minutes; earlier whole runs
+took 2790 s and 277 CPU-minutes (without second_negative and negative_open), 2644 s
+and 285 CPU-minutes (the wake at ff_hot stopped at its 35-minute time-out, added by
+hand), and 4077 s and 506 CPU-minutes. So the run time depends on the machine by a
+factor of three or more.
 
 | Bench | Simulated | Runs | Minutes at tt | Minutes each | CPU minutes |
 |---|---|---|---|---|---|
-| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.6 | 0.5 to 0.6 | 2.8 |
-| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.3 (a run) | 0.2 to 0.3 | 6.6 |
-| actuate | 29 ms at 5 kHz | 5 | 3.3 | 3.3 to 3.7 | 17.2 |
-| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, the rated nodes saved | 5 | 5.6 | 0.1 to 5.6 | 16.9 |
-| stress | 50 ms at 5 kHz, Gear, the rated nodes saved | 5 | 7.3 | 7.0 to 7.6 | 36.4 |
-| stress_reset | 85 ms, 2 kHz for most of the reset, Gear | 5 | 7.1 | 6.7 to 7.5 | 35.5 |
-| second_negative | 20 ms at 5 kHz | 5 | 2.1 | 2.0 to 2.2 | 10.4 |
-| negative_open | 27 ms at 5 kHz | 5 | 2.9 | 2.7 to 2.9 | 14.2 |
-| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.3 (a run) | 0.2 to 0.3 | 2.6 |
+| latch | 12 ms at 2 kHz, static selects, device bypass | 5 | 0.4 | 0.4 to 0.5 | 2.1 |
+| negpeak | 4.5 ms at 5 kHz, steps of at most 0.5 us | 34 | 0.2 (a run) | 0.2 | 5.8 |
+| actuate | 29 ms at 5 kHz | 5 | 3.3 | 3.1 to 3.4 | 16.4 |
+| wake | 40 ms at 5 kHz from zero, Gear, steps of at most 5 us, the rated nodes saved | 5 | 5.6 | 0.1 to 5.6 | 16.6 |
+| stress | 50 ms at 5 kHz, Gear, the rated nodes saved | 5 | 7.9 | 7.4 to 8.2 | 39.3 |
+| stress_reset | 85 ms, 2 kHz for most of the reset, Gear, the rated nodes saved | 5 | 8.3 | 7.9 to 9.2 | 43.1 |
+| second_negative | 20 ms at 5 kHz | 5 | 2.5 | 2.5 to 3.3 | 14.7 |
+| negative_open | 27 ms at 5 kHz | 5 | 4.1 | 3.6 to 4.1 | 18.9 |
+| pair_negpeak | extracted pair_core, both supply ends | 10 | 0.4 (a run) | 0.3 to 0.5 | 3.8 |
 | reset | the sequencer in Icarus, from X and from 40 random power-ups | 1 | 0.1 s | 0.1 s | 0.0 |
-| all | | | | | 143 |
+| all | | | | | 161 |
 
 That is under the limit of 200 CPU-minutes, which the CI of a 2-core machine needs to
 land within its 120 minutes, and over the aim of 100; with one other simulation
-running the same run took 211, over that limit. A clock edge costs about 100
+running, the run on a0f9288 took 211, over that limit. A clock edge costs about 100
 accepted timepoints at tt in a running hold, in about twenty events spread over the
 clock sampler, the phases, the pump plates and the muxp limiter cells, and about 45
 even with the pump stopped, spent in the bench's clock buffer and the sampler's input
