@@ -384,6 +384,9 @@ sweeps/extracted.toml takes it, and the muxn_core of the negpeak bench, from the
 layout with their wiring capacitance (`signoff sim sweeps/extracted.toml BENCH
 --corner C`, outside CI). Its stress measurement takes the source of each extracted
 transistor from its voltages, because Magic may name either diffusion the source.
+The rated decks save the nodes that the script lists from each run's netlist
+(`--saves`); on the extracted cores at tt the stress run (hvgm_extracted) saved 277
+vectors, rated 692 devices and gave -0.389 V.
 The figures below are single runs at tt of that configuration, before the D1 well tie
 of muxp and the phase parking of clock_gen, against the schematic of the same design.
 
@@ -549,7 +552,7 @@ its tests (numpy, pytest).
 | spice/ | the blocks above the leaves, the schematic of pair_core and the analog top hvgm |
 | rtl/ | the sequencer |
 | benches/ | ngspice testbenches and the co-simulation harness |
-| scripts/ | the device stress measurement |
+| scripts/ | the device stress measurement, which also lists the nodes that the rated decks save |
 | sweeps/ | configurations for the runs outside CI (block benches, crossed corners, clock stop, the macro on the extracted cores) |
 | tests/ | unit tests of the scripts, with their own inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | the sign-off configurations of the macro (hvgm.toml) and of the drawn core (pair_core.toml), the locked limits and the pending list |
