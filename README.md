@@ -42,7 +42,7 @@ The figures below are on the schematic at the five locked corners, with junction
 on every device, the well junctions of the drawn cores and estimated wire loads on the
 taps and flying nodes. They come from one whole run of `.ci/run` in a fresh clone (8
 cores, empty HOME, no other load, 1383 s, SIGNOFF OPEN for hvgm and SIGNOFF PASS for
-pair_core) on ce22de6, whose circuits and RTL are those of this description; runs on
+pair_core) on 81a21f1, whose circuits and RTL are those of this description; runs on
 6011395, with the same circuits and every node saved, and on a0f9288, with one other
 simulation running, gave the same figures. The core
 of a pair is drawn (see Layout), and the macro on the extracted cores is a separate
@@ -114,7 +114,7 @@ adds the negative electrode at tap_n2 (see latch).
 
 Each run is one ngspice thread with KLU. The table below gives each run's time from
 its deck to its last log line in the whole run of the Results section (1383 s on
-ce22de6, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
+81a21f1, `run-times` over build/signoff/hvgm and build/signoff/pair_core), with eight
 runs at once on 8 cores and no other load. The minutes at tt are read from the times
 of each run's deck and last log file. The wake runs at ss_cold and ff_cold stop at 0.3
 and 0.6 ms, and no run reached its time-out. The rated benches save only the nodes
