@@ -573,8 +573,7 @@ def test_bad_held_instant_fails(tmp_path, arguments):
 # the save list that a deck asks of the script before its run
 
 def saves(netlist, *options):
-    result = subprocess.run([sys.executable, SCRIPT, "--netlist", os.path.join(CASES, netlist), "--saves"]
-                            + list(options), capture_output=True, text=True)
+    result, _ = run(netlist, None, "--saves", *options)
     return result, result.stdout.split()
 
 
